@@ -1,0 +1,34 @@
+* fine_comparator: StrongARM with a set-reset latch
+
+.subckt fine_comparator inp inn clk outp outn vdd vss
+
+* input pair and clocked tail
+xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ wide, keeps the pair drive at the slow corner
+xinp dip inp tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ long for 0.1 V drive at vdd/2 at ss, wide for noise
+xinn din inn tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ long for 0.1 V drive at vdd/2 at ss, wide for noise
+
+* regenerative latch
+xlna xa xb dip vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ fast regeneration
+xlnb xb xa din vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ fast regeneration
+xlpa xa xb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ fast regeneration
+xlpb xb xa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ fast regeneration
+
+* reset while clk is low
+xrxa xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ precharges within the low phase
+xrxb xb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ precharges within the low phase
+xrdip dip clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ precharges within the low phase
+xrdin din clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ precharges within the low phase
+
+* integration capacitance sets the noise
+xcip dip vss cap_cmim w=4u l=4u  $ slows the integration, which sets the noise
+xcin din vss cap_cmim w=4u l=4u  $ slows the integration, which sets the noise
+
+* equal inverters on xa and xb, so the latch state never loads one side more
+xbufa sa xa vdd vss sg13g2_inv_1  $ same load on xa and xb in either latch state
+xbufb sb xb vdd vss sg13g2_inv_1  $ same load on xa and xb in either latch state
+
+* set-reset latch, sa rises when inp > inn
+xsrp outp sb outn vdd vss sg13g2_nor2_1  $ holds the decision while clk is low
+xsrn outn sa outp vdd vss sg13g2_nor2_1  $ holds the decision while clk is low
+
+.ends fine_comparator

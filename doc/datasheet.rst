@@ -1,0 +1,128 @@
+GRISA datasheet
+===============
+
+GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel for IHP SG13G2 with 1.2 V sg13_lv devices. It converts a 1.6 V peak-to-peak differential input in 20 cycles of a 200 MHz clock, draws no bias current and can be duty-cycled between bursts with ``en``. This first cut is simulated from the schematic at the typical, slow and fast corners. No block is drawn yet.
+
+Operation
+---------
+
+The input is sampled by two bootstrapped NMOS switches directly onto the top plates of the coarse DAC, 16 units of 62.5 fF a side. Each unit is split into an upper half, whose bottom plate rests at ``vrefp``, and a lower half at ``vrefn``, so the bottom plates average ``vcm`` and no switch has to pass ``vcm``. The coarse SAR makes five decisions with weights of 8, 4, 2, 1 and 1 units. A decision that finds ``topp`` above ``topn`` moves the upper half of the p side to ``vrefn`` and the lower half of the n side to ``vrefp``, which lowers the differential top-plate voltage by 50 mV a unit. The coarse sum C = 8 b1 + 4 b2 + 2 b3 + b4 + b5 then leaves a residue within half a unit of 100 mV, and the redundant last unit corrects a coarse error of up to about 75 mV.
+
+The residue amplifier integrates that residue onto the top plates of the fine DAC (128 units of 3.9 fF a side). An NMOS pair and a PMOS pair carry one current between two tail switches, and a common-mode pair in the NMOS tail keeps the output common mode near ``vcm``. The tails close when ``amp_go`` rises and open when the delay line's output rises, after t_amp. The gain is gm t_amp / C_L. The delay line is built from current-starved inverters whose starving devices match the pairs in length. Each stage starves through a series NMOS and PMOS joined at their sources, which loses drive at the slow corner as the pairs do, beside a small rail-gated NMOS that sets the mix. Its loads are cap_cmim, so t_amp follows the fine DAC's MIM corner. The 4-bit code ``dly`` adds binary-weighted MIM loads, and a larger code gives more gain.
+
+The fine SAR resolves the amplified residue in eight decisions. The sequencer forms D = 64 C + F - 128, clipped to 0 to 1023, and pulses ``dvalid`` for one clock cycle. One output LSB is 1.5625 mV at the input.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdda``, ``vddd``, ``vss``
+     - supply
+     - Analog and digital 1.2 V supplies (1.08 V to 1.32 V), one ground
+   * - ``inp``, ``inn``
+     - in
+     - Differential input, 1.6 V peak-to-peak full scale around ``vcm``
+   * - ``vcm``
+     - in
+     - Common-mode reference, ``vdda``/2
+   * - ``vrefp``, ``vrefn``
+     - in
+     - DAC references, ``vcm`` + 0.418 V and ``vcm`` - 0.418 V
+   * - ``clk``
+     - in
+     - Conversion clock, 200 MHz for 10 MS/s
+   * - ``rst_n``
+     - in
+     - Asynchronous reset, active low
+   * - ``en``
+     - in
+     - Enable. While low, the clock stops at the input NAND and every block is quiet
+   * - ``test``
+     - in
+     - Production test mode
+   * - ``dly[3:0]``
+     - in
+     - Residue gain trim code
+   * - ``dout[9:0]``
+     - out
+     - Output code
+   * - ``dvalid``
+     - out
+     - One clock pulse for each new code
+
+The references are 1.045 times the nominal 0.4 V because the top-plate parasitics attenuate the DAC steps but not the sampled input. With the estimated parasitics of this cut the coarse fraction is about 4 %, so a 0.4 V reference would make the code reach 1023 about 30 mV before full scale.
+
+Timing
+------
+
+A cycle runs from one falling edge of ``clk`` to the next, and the sequencer moves every control line on a falling edge. Comparators evaluate while ``clk`` is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Step
+   * - 0 to 2
+     - Track (15 ns). Residue amplifier outputs held at ``vcm``
+   * - 3 to 7
+     - Coarse decisions b1 to b5
+   * - 8 to 10
+     - ``amp_go`` rises at the end of cycle 8, and the delay line ends the amplification after t_amp. The window up to the first fine decision is 12.5 ns
+   * - 11 to 18
+     - Fine decisions. The output register loads at the end of cycle 18 and ``dvalid`` is high for cycle 19
+   * - 19
+     - Both DACs and the amplifier reset
+
+After ``rst_n`` and ``en`` are both high, the first track phase starts at the third falling edge of ``clk``. A conversion that ``en`` interrupts gives no ``dvalid``. Tracking lasts three cycles, not four, because the slow corner needs up to 11 ns of amplification. The sampler settles a full-scale step to 12 bits in 2.3 ns at the slow corner.
+
+Sizing
+------
+
+Every device that works with its gate or source near ``vdd``/2 is sized from the tables in ``sizing/`` at the slow corner (ss, 1.08 V, -20 C), with at least 0.1 V of drive above threshold. In this kit only the NMOS threshold falls steadily with length. The PMOS threshold is lowest between 0.5 um and 2 um and rises again beyond, so a 10 um PMOS has no drive at all at the slow corner.
+
+.. list-table:: Chosen lengths, drive at ``vdd``/2 at the slow corner (sizing/vt_drive.csv)
+   :header-rows: 1
+
+   * - Devices
+     - Length
+     - Drive
+   * - Residue amplifier NMOS pair, common-mode pair, NMOS starving devices
+     - 0.5 um
+     - 0.19 V
+   * - Residue amplifier PMOS pair, PMOS starving devices
+     - 0.5 um
+     - 0.11 V
+   * - Coarse and fine comparator input pairs (NMOS)
+     - 0.5 um
+     - 0.19 V
+   * - Reset and output switches that pass ``vcm`` (NMOS and PMOS in parallel)
+     - 0.5 um
+     - 0.19 V and 0.11 V
+
+The untrimmed gain predicted from the tables, as gm t_amp / C_L at code 8, is 4.92 at typical, 4.17 at slow and 4.62 at fast (sizing/gain_prediction.csv). The prediction leaves out the output switches and the common-mode pair, which is why it reads about 15 % above the simulated gain. The simulated spread over the corners, 3.7 to 4.1, is what the mixed starving devices were chosen for.
+
+Test mode and trim
+------------------
+
+With ``test`` high and the input shorted at ``vcm``, the sequencer skips the coarse decisions and sets the coarse sum to 9 and 7 in alternate conversions, 9 first. ``dout[7:0]`` carries the fine code, ``dout[8]`` is high for the sum-9 conversion (the step up) and ``dout[9]`` is low. The amplifier then sees residues of -100 mV and +100 mV. The gain reading is
+
+   G = (F_down - F_up) / 32
+
+and the fine comparator offset is (F_up + F_down)/2 - 128 fine LSBs. One reading resolves 0.8 %.
+
+The trim rule takes a reading at codes 6, 7, 8, 9 and 10, fits a straight line through the five readings and keeps the code nearest to the target 4 x 0.993 = 3.972. The factor 0.993 is the designed ratio of the chord gain over +-100 mV to the chord gain over +-50 mV at code 8, from the residue amplifier's block testbench at the typical corner. Every bench that needs trim finds its code by this rule in the same run.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Known limitations of this cut
+-----------------------------
+
+LIMITATIONS

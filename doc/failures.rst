@@ -1,0 +1,33 @@
+Design failures
+===============
+
+Each failure met while building GRISA, with its cause and the fix. Figures name the run that showed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PMOS devices gain no headroom from length. At the slow corner a 10 um PMOS has a threshold of -0.56 V, so it has no drive at all at ``vdd``/2 (sizing/vt_drive.csv).
+     - The plan took -0.36 V at 10 um from the process specification, but the kit's PSP models show the PMOS threshold rising again above about 2 um. Only the NMOS threshold falls steadily with length.
+     - PMOS devices that must work at ``vdd``/2 are 0.5 to 2 um long, where the slow-corner drive peaks at about 0.12 V. NMOS devices take longer channels where needed.
+   * - The whole channel found no operating point, while every block alone did (signoff sim of a one-conversion deck at typical).
+     - In the hold state the coarse top plates connect only to capacitors, gates and an off switch. Newton iteration on the floating nodes ended in NaN.
+     - The sign-off options add ``rshunt=1e12``, a 1 Tohm conductance from every node to ground. At 0.6 V it carries 0.6 pA a node, far below any figure that the benches report.
+   * - One conversion took 55 s of CPU at ``reltol=1e-4`` (first timed conversion).
+     - The bench's 20 ps print step also capped the time step, and the PSP model load took 90 % of the time.
+     - A 0.5 ns print step and ``reltol=1e-3``. The same conversion took 22 s and gave the same codes, with 0.4 mV of difference at the fine top plates.
+   * - Trim searches stopped after the first code with "This VVP simulation has already run and can not be reused".
+     - ngspice's ``reset`` restarts the circuit, but d_cosim cannot start the Icarus run a second time in one process.
+     - The benches run one transient and pause it with ``stop``. At each pause the control script reads the codes so far and moves the trim pins with ``alter``, then resumes.
+   * - At the slow corner t_amp reached 11 ns at code 8, against 7.5 ns from ``amp_go`` to the first fine decision (residue_amp block testbench).
+     - The PMOS pair has only 0.11 V of drive at the slow corner, so the gain needs a long integration within the gate-area budget on the coarse top plates.
+     - Tracking was cut from four cycles to three, and the coarse decisions and ``amp_go`` moved one cycle earlier. The window is now 12.5 ns. The sampler settles to 12 bits in 2.3 ns at the slow corner.
+   * - The ``sleep`` bench read 376 uA at the fast corner.
+     - Both comparators' set-reset latches sat at their metastable point from the operating point, because nothing had ever clocked them, and their mid-rail outputs drew crowbar current in the buffers after them.
+     - The bench now runs one conversion with ``en`` high before dropping it, so every latch holds a decided state, as it does in use. A latch with a defined power-up state would remove the need and is listed in ``signoff/pending``.
+   * - The coarse top-plate parasitic fraction is about 4.1 % and the fine one about 3.6 %, against a 3 % budget with the two within 0.5 % (testmode bench probes at typical, residue_amp and coarse_dac block testbenches).
+     - The residue amplifier's input pairs load the coarse top plates with about 28 fF a side, where 10 fF had been allowed.
+     - The references were raised to 1.045 times 0.4 V so that full scale is kept. The budget itself is not met and stands in ``signoff/pending``.

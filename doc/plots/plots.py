@@ -1,0 +1,64 @@
+"""Datasheet curves from the run folders of a whole signoff run.
+
+Writes doc/plots/transfer.png and doc/plots/trim.png from the convert and gain
+runs under build/signoff/grisa/spec. The PNG files are generated: run this
+script again after a signoff run instead of editing them.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from measure.records import read_conversions, read_rows  # noqa: E402
+from measure.transfer import ideal_code  # noqa: E402
+from measure.trim import reading  # noqa: E402
+
+RUNS = Path("build/signoff/grisa/spec")
+CORNERS = ("typical", "slow", "fast")
+HERE = Path(__file__).resolve().parent
+
+
+def transfer():
+    figure, (codes, errors) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    for corner in CORNERS:
+        folder = RUNS / "convert" / corner
+        if not (folder / "conversions.txt").is_file():
+            continue
+        rows = sorted(read_conversions(folder / "conversions.txt"), key=lambda row: row.vin)
+        vin = [row.vin for row in rows]
+        codes.plot(vin, [row.word for row in rows], "o-", markersize=3, label=corner)
+        errors.plot(vin, [row.word - ideal_code(row.vin) for row in rows], "o-", markersize=3, label=corner)
+    codes.set_ylabel("output code")
+    codes.legend(fontsize=7)
+    errors.set_ylabel("error (LSB)")
+    errors.set_xlabel("differential input (V)")
+    figure.suptitle("convert bench, schematic, after trim", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(HERE / "transfer.png", dpi=90)
+
+
+def trim():
+    figure, axis = plt.subplots(figsize=(5, 3))
+    for corner in CORNERS:
+        path = RUNS / "gain" / corner / "trim.txt"
+        if not path.is_file():
+            continue
+        rows = read_rows(path, 3)
+        axis.plot([row[0] for row in rows], [reading(int(row[1]), int(row[2])) for row in rows], "o-", label=corner)
+    axis.axhline(4 * 0.993, color="grey", linewidth=0.8)
+    axis.set_xlabel("delay code dly")
+    axis.set_ylabel("test-mode gain reading")
+    axis.legend(fontsize=7)
+    figure.suptitle("gain bench, schematic: trim readings", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(HERE / "trim.png", dpi=90)
+
+
+if __name__ == "__main__":
+    transfer()
+    trim()

@@ -1,0 +1,1 @@
+"""Figures of the GRISA benches, computed from the files their decks write."""
