@@ -50,7 +50,7 @@ The plan of GRISA was reviewed before design work by reading the specification a
    * - R8
      - The CPU plan assumed 15 s for one conversion without measuring it.
      - minor
-     - One conversion was timed first. It took 55 s at ``reltol=1e-4`` and 22 s at ``reltol=1e-3``, which moved the same residue by 0.4 mV at the fine top plates and left the codes unchanged. The benches use ``reltol=1e-3``.
+     - One conversion was timed first. It took 55 s at ``reltol=1e-4`` and 22 s at ``reltol=1e-3``, which moved the same residue by 0.4 mV at the fine top plates and left the codes unchanged. ``reltol=1e-3`` then stopped one slow-corner run, so the benches use ``reltol=5e-4``.
      - Bench CPU times in the README.
    * - S1
      - The top-plate parasitics attenuate the coarse DAC but not the sampled input. At 3 % the code reaches 1023 near +777 mV, so a full-scale sine clips.

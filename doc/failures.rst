@@ -18,7 +18,7 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
      - The sign-off options add ``rshunt=1e12``, a 1 Tohm conductance from every node to ground. At 0.6 V it carries 0.6 pA a node, far below any figure that the benches report.
    * - One conversion took 55 s of CPU at ``reltol=1e-4`` (first timed conversion).
      - The bench's 20 ps print step also capped the time step, and the PSP model load took 90 % of the time.
-     - A 0.5 ns print step and ``reltol=1e-3``. The same conversion took 22 s and gave the same codes, with 0.4 mV of difference at the fine top plates.
+     - A 0.5 ns print step and ``reltol=1e-3``. The same conversion took 22 s and gave the same codes, with 0.4 mV of difference at the fine top plates. See the next row for the setting kept.
    * - Trim searches stopped after the first code with "This VVP simulation has already run and can not be reused".
      - ngspice's ``reset`` restarts the circuit, but d_cosim cannot start the Icarus run a second time in one process.
      - The benches run one transient and pause it with ``stop``. At each pause the control script reads the codes so far and moves the trim pins with ``alter``, then resumes.
@@ -31,3 +31,9 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
    * - The coarse top-plate parasitic fraction is about 4.1 % and the fine one about 3.6 %, against a 3 % budget with the two within 0.5 % (testmode bench probes at typical, residue_amp and coarse_dac block testbenches).
      - The residue amplifier's input pairs load the coarse top plates with about 28 fF a side, where 10 fF had been allowed.
      - The references were raised to 1.045 times 0.4 V so that full scale is kept. The budget itself is not met and stands in ``signoff/pending``.
+   * - The ``convert`` run at the slow corner stopped at 1.686 us with "Timestep too small" (first whole signoff run). ``itl4=100`` stopped at the same instant.
+     - ``reltol=1e-3`` left too little margin for the PSP devices at a fine decision edge at the slow corner.
+     - ``reltol=5e-4``, which completed the same run with a largest code error of 6 LSB and costs about 1.3 times the CPU time of ``reltol=1e-3``.
+   * - The ``linearity`` pair at the 3|4 transition did not straddle it at the fast corner and in two of five mismatch samples (first whole signoff run).
+     - The bisection had placed the lower input 4 mV below an input that once gave a coarse sum of 3, but the same input later gave 4. Decisions at the transition depend on the conversion before by a few millivolts.
+     - Not fixed. The run fails, as it must when a pair does not straddle, and the row stands in ``signoff/pending``. The memory between conversions is the next thing to find.
