@@ -120,9 +120,76 @@ The trim rule takes a reading at codes 6, 7, 8, 9 and 10, fits a straight line t
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures are from the schematic, in the clean-clone CI run of commit 9eead51 (``signoff run signoff/grisa.toml``), at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C) with the matching passive corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - Largest code error, 16 DC inputs after trim
+     - 24 LSB
+     - 4
+     - 6
+     - 1
+   * - Residue gain at code 8, probed over +-50 mV
+     - 3.5 to 4.5
+     - 4.130
+     - 3.892
+     - 3.668
+   * - Residue gain after trim
+     - 3.92 to 4.08
+     - 3.969
+     - 3.822 (missed)
+     - 4.108 (missed)
+   * - Linearity at eight inputs straddling four transitions, after trim
+     - 2 LSB
+     - 2.16 (missed)
+     - 3.47 (missed)
+     - pair at 3|4 does not straddle
+   * - Test-mode gain reading against the probed gain
+     - 3 %
+     - 0.22
+     - 1.42
+     - 0.56
+   * - Third conversion after ``en`` rises, from the settled code
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+   * - Residue amplifier input noise, estimate from .noise
+     - 200 uV rms
+     - 93
+     - 85
+     - 113
+   * - Power at 10 MS/s, sequencer included
+     - 0.6 mW
+     - 0.466
+     -
+     -
+   * - Current with ``en`` low and the clock running, 85 C
+     - 5 uA
+     -
+     -
+     - 2.36
+
+.. image:: plots/transfer.png
+
+.. image:: plots/trim.png
+
+The first conversion after ``en`` rises is within 4 LSB of the settled code, and the third is exact at every corner. The noise estimate integrates the input-referred density of the amplifier, frozen while it integrates, over 1/(2 t_amp), and adds the fine DAC's reset kT/C referred to the input.
 
 Known limitations of this cut
 -----------------------------
 
-LIMITATIONS
+- The trimmed gain misses the 2 % window at slow and fast. The amplifier's chord gain over +-100 mV is 3.8 % above its chord over +-50 mV at slow and 1.7 % below it at fast, so a reading taken in test mode does not stand for the gain that conversions see. The test-mode reading also falls from code 6 to code 7 at typical and fast.
+- Linearity misses its row, and a decision at the 3|4 transition repeats only to a few millivolts from one conversion to the next.
+- The top-plate parasitic fractions are about 4.1 % (coarse) and 3.6 % (fine), above the 3 % budget, and they differ by 0.5 %. The references are raised to compensate for the coarse one.
+- The fine comparator's noise estimate is 403 uV at typical and 525 uV at fast against a 400 uV budget, and the sampler's main switch sees up to 1.27 V across its oxide for under a nanosecond at the slow corner (block testbenches).
+- The comparators' set-reset latches have no defined power-up state. In simulation they stay metastable until first clocked, which is why the ``sleep`` bench runs one conversion before ``en`` falls.
+- The gate-level sequencer alone draws about 400 uW at typical (its own gate-level testbench, one conversion), above the 300 uW that the power budget gives it. The whole channel still meets its 0.6 mW row at 0.466 mW.
+- The capacitors of each fine DAC weight are one instance with a multiplier, so in mismatch runs they share one draw, which overstates the weight errors.
+- The real-number model, its SNDR and the drawn residue amplifier core are not built yet. Everything open stands in ``signoff/pending``.

@@ -37,3 +37,6 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
    * - The ``linearity`` pair at the 3|4 transition did not straddle it at the fast corner and in two of five mismatch samples (first whole signoff run).
      - The bisection had placed the lower input 4 mV below an input that once gave a coarse sum of 3, but the same input later gave 4. Decisions at the transition depend on the conversion before by a few millivolts.
      - Not fixed. The run fails, as it must when a pair does not straddle, and the row stands in ``signoff/pending``. The memory between conversions is the next thing to find.
+   * - The test-mode reading falls from code 6 to code 7 at typical and fast, and barely moves with the code at slow (``gain`` bench trim readings, clean-clone CI run, doc/plots/trim.png).
+     - Not found yet. The step from 6 to 7 adds only the smallest trim capacitor, so the trim switch's own capacitance or the reading's 0.8 % resolution are the first suspects.
+     - Not fixed. The fitted line still gives a code within the trimmed-gain window at typical, but not at slow and fast, which stand in ``signoff/pending``.

@@ -1,7 +1,7 @@
 """Datasheet curves from the run folders of a whole signoff run.
 
 Writes doc/plots/transfer.png and doc/plots/trim.png from the convert and gain
-runs under build/signoff/grisa/spec. The PNG files are generated: run this
+runs under build/signoff/grisa/spec, or under the folder given as the argument. The PNG files are generated: run this
 script again after a signoff run instead of editing them.
 """
 
@@ -18,7 +18,7 @@ from measure.records import read_conversions, read_rows  # noqa: E402
 from measure.transfer import ideal_code  # noqa: E402
 from measure.trim import reading  # noqa: E402
 
-RUNS = Path("build/signoff/grisa/spec")
+RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/grisa/spec")
 CORNERS = ("typical", "slow", "fast")
 HERE = Path(__file__).resolve().parent
 
