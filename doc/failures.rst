@@ -35,7 +35,7 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
      - ``reltol=1e-3`` left too little margin for the PSP devices at a fine decision edge at the slow corner.
      - ``reltol=5e-4``, which completed the same run with a largest code error of 6 LSB and costs about 1.3 times the CPU time of ``reltol=1e-3``.
    * - The ``linearity`` pair at the 3|4 transition did not straddle it at the fast corner and in two of five mismatch samples (first whole signoff run).
-     - The bisection had placed the lower input 4 mV below an input that once gave a coarse sum of 3, but the same input later gave 4. Decisions at the transition depend on the conversion before by a few millivolts.
+     - The lower input of the final pair had given a coarse sum of 3 during the bisection, but gave 4 when it was converted again at the end. Decisions at the transition depend on the conversions before by a few millivolts.
      - Not fixed. The run fails, as it must when a pair does not straddle, and the row stands in ``signoff/pending``. The memory between conversions is the next thing to find.
    * - The test-mode reading falls from code 6 to code 7 at typical and fast, and barely moves with the code at slow (``gain`` bench trim readings, clean-clone CI run, doc/plots/trim.png).
      - Not found yet. The step from 6 to 7 adds only the smallest trim capacitor, so the trim switch's own capacitance or the reading's 0.8 % resolution are the first suspects.
