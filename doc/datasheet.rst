@@ -55,7 +55,7 @@ Pins
      - out
      - One clock pulse for each new code
 
-The references are 1.045 times the nominal 0.4 V because the top-plate parasitics attenuate the DAC steps but not the sampled input. With the estimated parasitics of this cut the coarse fraction is about 4 %, so a 0.4 V reference would make the code reach 1023 about 30 mV before full scale.
+The references are 1.045 times the nominal 0.4 V because the top-plate parasitics attenuate the DAC steps but not the sampled input. In the ``testmode`` bench at typical (schematic) a coarse unit of 98.9 mV was probed with 1.03 times the nominal reference, which puts the coarse fraction near 4.1 %, so a 0.4 V reference would make the code reach 1023 about 30 mV before full scale.
 
 Timing
 ------
@@ -78,7 +78,7 @@ A cycle runs from one falling edge of ``clk`` to the next, and the sequencer mov
    * - 19
      - Both DACs and the amplifier reset
 
-After ``rst_n`` and ``en`` are both high, the first track phase starts at the third falling edge of ``clk``. A conversion that ``en`` interrupts gives no ``dvalid``. Tracking lasts three cycles, not four, because the slow corner needs up to 11 ns of amplification. The sampler settles a full-scale step to 12 bits in 2.3 ns at the slow corner.
+After ``rst_n`` and ``en`` are both high, the first track phase starts at the third falling edge of ``clk``. A conversion that ``en`` interrupts gives no ``dvalid``. Tracking lasts three cycles, not four, because the slow corner needs up to 11 ns of amplification (residue_amp block testbench, schematic). The sampler settles a full-scale step to 12 bits in 2.3 ns at the slow corner (sampler block testbench, schematic).
 
 Sizing
 ------
@@ -115,7 +115,7 @@ With ``test`` high and the input shorted at ``vcm``, the sequencer skips the coa
 
 and the fine comparator offset is (F_up + F_down)/2 - 128 fine LSBs. One reading resolves 0.8 %.
 
-The trim rule takes a reading at codes 6, 7, 8, 9 and 10, fits a straight line through the five readings and keeps the code nearest to the target 4 x 0.993 = 3.972. The factor 0.993 is the designed ratio of the chord gain over +-100 mV to the chord gain over +-50 mV at code 8, from the residue amplifier's block testbench at the typical corner. Every bench that needs trim finds its code by this rule in the same run.
+The trim rule takes a reading at codes 6, 7, 8, 9 and 10, fits a straight line through the five readings and keeps the code nearest to the target 4 x 0.993 = 3.972. The factor 0.993 is the designed ratio of the chord gain over +-100 mV to the chord gain over +-50 mV at code 8, from the residue amplifier's block testbench at the typical corner (schematic). Every bench that needs trim finds its code by this rule in the same run.
 
 Performance
 -----------
@@ -188,7 +188,7 @@ Known limitations of this cut
 - The trimmed gain misses the 2 % window at slow and fast. The amplifier's chord gain over +-100 mV is 3.8 % above its chord over +-50 mV at slow and 1.7 % below it at fast, so a reading taken in test mode does not stand for the gain that conversions see. The test-mode reading also falls from code 6 to code 7 at typical and fast.
 - Linearity misses its row, and a decision at the 3|4 transition repeats only to a few millivolts from one conversion to the next.
 - The top-plate parasitic fractions are about 4.1 % (coarse) and 3.6 % (fine), above the 3 % budget, and they differ by 0.5 %. The references are raised to compensate for the coarse one.
-- The fine comparator's noise estimate is 403 uV at typical and 525 uV at fast against a 400 uV budget, and the sampler's main switch sees up to 1.27 V across its oxide for under a nanosecond at the slow corner (block testbenches).
+- The fine comparator's noise estimate is 403 uV at typical and 525 uV at fast against a 400 uV budget, and the sampler's main switch sees up to 1.27 V across its oxide for under a nanosecond at the slow corner (block testbenches, schematic).
 - The comparators' set-reset latches have no defined power-up state. In simulation they stay metastable until first clocked, which is why the ``sleep`` bench runs one conversion before ``en`` falls.
 - The gate-level sequencer alone draws about 400 uW at typical (its own gate-level testbench, one conversion), above the 300 uW that the power budget gives it. The whole channel still meets its 0.6 mW row at 0.466 mW.
 - The capacitors of each fine DAC weight are one instance with a multiplier, so in mismatch runs they share one draw, which overstates the weight errors.
