@@ -50,7 +50,8 @@ def trim():
             continue
         rows = read_rows(path, 3)
         axis.plot([row[0] for row in rows], [reading(int(row[1]), int(row[2])) for row in rows], "o-", label=corner)
-    axis.axhline(4 * 0.993, color="grey", linewidth=0.8)
+        (_, target), = read_rows(path.with_name("trim_choice.txt"), 2)
+        axis.axhline(target, color="grey", linewidth=0.8)
     axis.set_xlabel("delay code dly")
     axis.set_ylabel("test-mode gain reading")
     axis.legend(fontsize=7)
