@@ -104,7 +104,7 @@ Every device that works with its gate or source near ``vdd``/2 is sized from the
      - 0.5 um
      - 0.19 V and 0.11 V
 
-The untrimmed gain predicted from the tables, as gm t_amp / C_L at code 8, is 4.92 at typical, 4.17 at slow and 4.62 at fast (sizing/gain_prediction.csv). The prediction leaves out the output switches and the common-mode pair, which is why it reads about 15 % above the simulated gain. The simulated spread over the corners, 3.7 to 4.1, is what the mixed starving devices were chosen for.
+The untrimmed gain predicted from the tables, as gm t_amp / C_L at code 8, is 4.92 at typical, 4.17 at slow and 4.62 at fast (sizing/gain_prediction.csv). The prediction leaves out the output switches and the common-mode pair, which is why it reads above the simulated gain of 4.13, 3.89 and 3.67 (``gain`` bench in the clean-clone CI run of commit 9eead51, schematic). That spread over the corners is what the mixed starving devices were chosen for.
 
 Test mode and trim
 ------------------
