@@ -25,7 +25,7 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
    * - At the slow corner t_amp reached 11 ns at code 8, against 7.5 ns from ``amp_go`` to the first fine decision (residue_amp block testbench).
      - The PMOS pair has only 0.11 V of drive at the slow corner, so the gain needs a long integration within the gate-area budget on the coarse top plates.
      - Tracking was cut from four cycles to three, and the coarse decisions and ``amp_go`` moved one cycle earlier. The window is now 12.5 ns. The sampler settles to 12 bits in 2.3 ns at the slow corner.
-   * - The ``sleep`` bench read 376 uA at the fast corner.
+   * - The ``sleep`` bench read 376 uA at the fast corner (signoff sim of sleep at fast, schematic, before the fix).
      - Both comparators' set-reset latches sat at their metastable point from the operating point, because nothing had ever clocked them, and their mid-rail outputs drew crowbar current in the buffers after them.
      - The bench now runs one conversion with ``en`` high before dropping it, so every latch holds a decided state, as it does in use. A latch with a defined power-up state would remove the need and is listed in ``signoff/pending``.
    * - The coarse top-plate parasitic fraction is about 4.1 % and the fine one about 3.6 %, against a 3 % budget with the two within 0.5 % (testmode bench probes at typical, residue_amp and coarse_dac block testbenches).
