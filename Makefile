@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 SEQUENCER_RTL := rtl/grisa_sequencer.sv rtl/grisa_sequencer_core.sv
 
-.PHONY: all rtl-test cosim synth gl-test measure-test convert sizing signoff test clean
+.PHONY: all rtl-test cosim synth gl-test measure-test convert sizing plots signoff test clean
 
 all: cosim synth
 
@@ -28,6 +28,11 @@ sizing:
 	python3 sizing/tables.py
 	python3 sizing/delay_table.py
 	python3 sizing/gain_prediction.py
+
+# Datasheet curves from the run folders of a whole signoff run (needs matplotlib)
+RUNS ?= build/signoff/grisa/spec
+plots:
+	python3 doc/plots/plots.py $(RUNS)
 
 # Sequencer RTL
 rtl-test: build/rtl/grisa_sequencer_tb.vvp

@@ -1,8 +1,10 @@
 """Datasheet curves from the run folders of a whole signoff run.
 
 Writes doc/plots/transfer.png and doc/plots/trim.png from the convert and gain
-runs under build/signoff/grisa/spec, or under the folder given as the argument. The PNG files are generated: run this
-script again after a signoff run instead of editing them.
+runs under build/signoff/grisa/spec, or under the folder given as the argument
+(`make plots`). The PNG files are generated: run this script again after a
+signoff run instead of editing them. A corner whose run file is missing stops
+the script, so that no plot silently leaves a corner out.
 """
 
 import sys
@@ -26,10 +28,7 @@ HERE = Path(__file__).resolve().parent
 def transfer():
     figure, (codes, errors) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
     for corner in CORNERS:
-        folder = RUNS / "convert" / corner
-        if not (folder / "conversions.txt").is_file():
-            continue
-        rows = sorted(read_conversions(folder / "conversions.txt"), key=lambda row: row.vin)
+        rows = sorted(read_conversions(RUNS / "convert" / corner / "conversions.txt"), key=lambda row: row.vin)
         vin = [row.vin for row in rows]
         codes.plot(vin, [row.word for row in rows], "o-", markersize=3, label=corner)
         errors.plot(vin, [row.word - ideal_code(row.vin) for row in rows], "o-", markersize=3, label=corner)
@@ -46,8 +45,6 @@ def trim():
     figure, axis = plt.subplots(figsize=(5, 3))
     for corner in CORNERS:
         path = RUNS / "gain" / corner / "trim.txt"
-        if not path.is_file():
-            continue
         rows = read_rows(path, 3)
         axis.plot([row[0] for row in rows], [reading(int(row[1]), int(row[2])) for row in rows], "o-", label=corner)
         (_, target), = read_rows(path.with_name("trim_choice.txt"), 2)

@@ -37,7 +37,7 @@ Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 an
 
 ## Getting started
 
-The machine needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command of the project's tool set. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The machine needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Python 3 with pytest and the IHP SG13G2 PDK under `$PDK_ROOT`; `make plots`, which redraws the datasheet curves from a signoff run, also needs matplotlib. The project also needs `signoff`, the sign-off command of the project's tool set. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run one whole-channel conversion job at the typical corner (production trim, then 18 DC inputs), which prints the output codes:
 
