@@ -83,9 +83,9 @@ After ``rst_n`` and ``en`` are both high, the first track phase starts at the th
 Sizing
 ------
 
-Every device that works with its gate or source near ``vdd``/2 is sized from the tables in ``sizing/`` at the slow corner (ss, 1.08 V, -20 C), with at least 0.1 V of drive above threshold. In this kit only the NMOS threshold falls steadily with length. The PMOS threshold is lowest between 0.5 um and 2 um and rises again beyond, so a 10 um PMOS has no drive at all at the slow corner.
+Every device that works with its gate or source near ``vdd``/2 is sized from the tables in ``sizing/`` at the slow corner (ss, 1.08 V, -20 C), with at least 0.1 V of drive above threshold. In this kit only the NMOS threshold falls steadily with length. The PMOS threshold is lowest between 0.5 um and 2 um and rises again beyond, so a 10 um PMOS has no drive at all at the slow corner (sizing/vt_drive.csv).
 
-.. list-table:: Chosen lengths, drive at ``vdd``/2 at the slow corner (sizing/vt_drive.csv)
+.. list-table:: Chosen lengths, drive at ``vdd``/2 at the slow corner (sizing/vt_drive.csv, from the device models by ``make sizing``)
    :header-rows: 1
 
    * - Devices
@@ -104,7 +104,7 @@ Every device that works with its gate or source near ``vdd``/2 is sized from the
      - 0.5 um
      - 0.19 V and 0.11 V
 
-The untrimmed gain predicted from the tables, as gm t_amp / C_L at code 8, is 4.92 at typical, 4.17 at slow and 4.62 at fast (sizing/gain_prediction.csv). The prediction leaves out the output switches and the common-mode pair, which is why it reads above the simulated gain of 4.13, 3.89 and 3.67 (``gain`` bench in the clean-clone CI run of commit 9eead51, schematic). That spread over the corners is what the mixed starving devices were chosen for.
+The untrimmed gain predicted from the tables, as gm t_amp / C_L at code 8, is 4.92 at typical, 4.17 at slow and 4.62 at fast (sizing/gain_prediction.csv, from the tables of ``make sizing``). The prediction leaves out the output switches and the common-mode pair, which is why it reads above the simulated gain of 4.13, 3.89 and 3.67 (``gain`` bench in the clean-clone CI run of commit 9eead51, schematic). That spread over the corners is what the mixed starving devices were chosen for.
 
 Test mode and trim
 ------------------
