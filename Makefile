@@ -4,9 +4,9 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 SEQUENCER_RTL := rtl/grisa_sequencer.sv rtl/grisa_sequencer_core.sv
 
-.PHONY: all rtl-test cosim synth gl-test measure-test convert sizing plots signoff test clean
+.PHONY: all rtl-test cosim synth gl-test measure-test convert sizing plots results fine-dac signoff test clean
 
-all: cosim synth
+all: cosim synth layout
 
 # Whole-channel conversion at typical, printing its codes
 convert: all
@@ -19,8 +19,11 @@ test: all measure-test rtl-test gl-test signoff
 measure-test:
 	python3 -m pytest -q tests
 
+# The drawn core first (DRC, LVS, its own gain row), then the channel
 signoff: all
-	signoff run signoff/grisa.toml; status=$$?; \
+	status=0; \
+	signoff run signoff/residue_amp.toml || status=1; \
+	signoff run signoff/grisa.toml || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # gm/ID, threshold and delay tables at the three corners, and the gain they predict
@@ -33,6 +36,15 @@ sizing:
 RUNS ?= build/signoff/grisa/spec
 plots:
 	python3 doc/plots/plots.py $(RUNS)
+
+# Results tables of README.md and doc/datasheet.rst from a whole signoff run
+RUN_NAME ?= the signoff run in build/signoff
+results:
+	python3 doc/results.py $(wildcard build/signoff/*/spec/values.csv) --run "$(RUN_NAME)"
+
+# Fine DAC netlist, one cap_cmim instance a half-unit
+fine-dac:
+	python3 blocks/fine_dac.py blocks/fine_dac.sp
 
 # Sequencer RTL
 rtl-test: build/rtl/grisa_sequencer_tb.vvp
@@ -69,3 +81,30 @@ build/synth/grisa_sequencer_gl_tb.vvp: tests/rtl/grisa_sequencer_tb.sv build/syn
 
 clean:
 	rm -rf build
+
+# Layout
+
+PYTHON_EXE ?= python3
+.PHONY: layout layout-plot
+
+# residue_amp core, drawn by its gdstk script
+layout: build/layout/residue_amp.gds
+
+build/layout/residue_amp.gds: layout/residue_amp.py blocks/residue_amp.sp
+	python3 layout/residue_amp.py $@
+
+# Picture of the drawn core (KLayout's Python module)
+layout-plot: doc/plots/layout.png
+
+doc/plots/layout.png: build/layout/residue_amp.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+# Crossed corners
+# Block testbenches at the crossed corners, and the residue gain at the drift points, with the
+# residue amplifier at the delay code found at typical. Run once outside CI; each writes its table.
+.PHONY: crossed drift
+crossed:
+	python3 blocks/tb/crossed.py
+
+drift:
+	python3 blocks/tb/crossed.py --drift

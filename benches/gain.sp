@@ -1,48 +1,44 @@
 GRISA gain: residue gain probed at code 8 and at the code that the production trim picks
-.include blocks/grisa_analog.sp
-.include benches/common/sequencer_cosim.sp
-.include benches/common/grisa_cosim.sp
+.include benches/common/top_rtl.sp
 .include benches/common/fixture.sp
-.include benches/common/stimulus.sp
+.include benches/common/channel.sp
 
-* Conversions 0 to 9 trim. Conversions 10 to 13 stay in test mode with +50 mV
-* on each step up and -50 mV on each step down, which leaves residues of
-* -50 mV and +50 mV at the amplifier: 10 and 11 at code 8, 12 and 13 at the
-* chosen code.
-.param dly_code = 6
-.param lev0 = 0.05
-.param lev1 = -0.05
-.param lev2 = 0.05
-.param lev3 = -0.05
-vtest test 0 {vdd}
-vstair stair 0 pwl(0 0 {tmove + 10*tconv} 0 {tmove + 10*tconv + 100p} {lev0}
-+ {tmove + 11*tconv} {lev0} {tmove + 11*tconv + 100p} {lev1}
-+ {tmove + 12*tconv} {lev1} {tmove + 12*tconv + 100p} {lev2}
-+ {tmove + 13*tconv} {lev2} {tmove + 13*tconv + 100p} {lev3})
+* Test mode throughout, input shorted at vcm, so every pair puts -50 mV and +50 mV
+* on the amplifier. The trim takes 10 or 12 conversions, then one pair runs at the
+* chosen code and one at the first trim code.
+.param test_start = 1
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-save v(dvalid) v(inp_s) v(inn_s) v(vddd) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cp4)
+save v(dvalid) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cp4) v(vcm)
 save v(xdut.xanalog.topp) v(xdut.xanalog.topn) v(xdut.xanalog.ftopp) v(xdut.xanalog.ftopn)
-source benches/common/settings.ctl
-let run_stop = t_first + 14*t_conv + 10e-9
+save v(inp_s) v(inn_s)
+let t_step = 0.5n
+let run_stop = t_first + 16*t_conv
 source benches/common/trim.ctl
-let dly_value = 8
-source benches/common/set_code.ctl
-let boundary = t_first + 12*t_conv - t_move
-stop when time = $&boundary
+
+* pair at the chosen code, then a pair at the first trim code
+let conversion = trim_end + 2
+let pin_at = t_first + conversion*t_conv - t_move
+stop when time = $&pin_at
 resume
-let dly_value = trim_code
+let dly_value = trim_first_code
 source benches/common/set_code.ctl
+let conversion = conversion + 2
+let t_end = t_first + conversion*t_conv
+stop when time = $&t_end
 resume
 
 source benches/common/word.ctl
-let code_first = 11
 let code_count = 2
-set probefile = probes_untrimmed.txt
+let code_first = 1
+set probefile = probes_first.txt
 source benches/common/probe.ctl
-let code_first = 13
+let code_first = trim_end + 1
 set probefile = probes_trimmed.txt
+source benches/common/probe.ctl
+let code_first = trim_end + 3
+set probefile = probes_untrimmed.txt
 source benches/common/probe.ctl
 .endc
 .end

@@ -1,6 +1,6 @@
 * coarse_comparator: StrongARM latch with a NAND set-reset latch
 
-.subckt coarse_comparator inp inn clk outp outn vdd vss
+.subckt coarse_comparator inp inn clk clr outp outn vdd vss
 
 * tail and input pair
 mtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -37,8 +37,12 @@ xbufp setp op vdd vss sg13g2_buf_1
 * gives several mV of hysteresis. The buffers make that load equal on both sides.
 
 * set-reset latch, holds the decision while clk is low
-xsetp outp setn outn vdd vss sg13g2_nand2_1
-xsetn outn setp outp vdd vss sg13g2_nand2_1
+* clr high forces outp low, so the latch never starts from its metastable point. The
+* other side gets the same three-input gate with its spare input tied high, to keep
+* both sides equally fast.
+xclr_b clr_b clr vdd vss sg13g2_inv_1
+xsetp outp setn outn vdd vdd vss sg13g2_nand3_1
+xsetn outn setp outp clr_b vdd vss sg13g2_nand3_1
 
 * estimated wire loads
 cw_on on vss 0.5f

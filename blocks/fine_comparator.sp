@@ -1,6 +1,6 @@
 * fine_comparator: StrongARM with a set-reset latch
 
-.subckt fine_comparator inp inn clk outp outn vdd vss
+.subckt fine_comparator inp inn clk clr outp outn vdd vss
 
 * input pair and clocked tail
 xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ wide, keeps the pair drive at the slow corner
@@ -28,7 +28,8 @@ xbufa sa xa vdd vss sg13g2_inv_1  $ same load on xa and xb in either latch state
 xbufb sb xb vdd vss sg13g2_inv_1  $ same load on xa and xb in either latch state
 
 * set-reset latch, sa rises when inp > inn
-xsrp outp sb outn vdd vss sg13g2_nor2_1  $ holds the decision while clk is low
-xsrn outn sa outp vdd vss sg13g2_nor2_1  $ holds the decision while clk is low
+* clr high forces outp low. Both sides take a three-input gate, so they stay equally fast.
+xsrp outp sb outn clr vdd vss sg13g2_nor3_1  $ holds the decision while clk is low, cleared by clr
+xsrn outn sa outp vss vdd vss sg13g2_nor3_1  $ holds the decision while clk is low, spare input tied low
 
 .ends fine_comparator

@@ -40,12 +40,12 @@ xbfn6 fn6_b fn6 vddd vss sg13g2_buf_2
 xsamp inp topp trk_b vdda vss sampler
 xsamn inn topn trk_b vdda vss sampler
 xcdac topp topn cp0_b cp1_b cp2_b cp3_b cp4_b cn0_b cn1_b cn2_b cn3_b cn4_b vrefp vrefn vdda vss coarse_dac
-xccmp topp topn cmpc_b cdecp cdecn vdda vss coarse_comparator
+xccmp topp topn cmpc_b rst_b cdecp cdecn vdda vss coarse_comparator
 
 * residue amplifier and fine SAR
 xamp topp topn ftopp ftopn amp_go_b rst_b dly0 dly1 dly2 dly3 vcm vdda vss residue_amp
 xfdac ftopp ftopn fp0_b fp1_b fp2_b fp3_b fp4_b fp5_b fp6_b fn0_b fn1_b fn2_b fn3_b fn4_b fn5_b fn6_b vrefp vrefn vdda vss fine_dac
-xfcmp ftopp ftopn cmpf_b fdecp fdecn vdda vss fine_comparator
+xfcmp ftopp ftopn cmpf_b rst_b fdecp fdecn vdda vss fine_comparator
 
 * decision outputs
 * The unused latch sides get the same buffer so both comparator outputs see one load.
@@ -63,6 +63,8 @@ cw_ftopn ftopn vss 4f
 cw_trk trk_b vss 8f
 cw_cmpc cmpc_b vss 5f
 cw_cmpf cmpf_b vss 5f
+* rst_b also clears both comparators' latches, about 150 um more
+cw_rst rst_b vss 5f
 * routing from the sequencer, estimates
 cw_seq_trk trk vss 5f
 cw_seq_cmpc cmpc vss 5f

@@ -2,46 +2,128 @@
 
 .subckt residue_amp inp inn outp outn amp_go rst dly0 dly1 dly2 dly3 vcm vdd vss
 
-* enable: tails on from amp_go until done, never while rst is high
+* control
+* The switches close on start and the tails follow two inverters later on go, so the
+* channel charge of the pairs is drawn through closed switches. At the end the tails open
+* on done and the switches two inverters later.
 xgo_b go_b amp_go vdd vss sg13g2_inv_1
 xstart start go_b rst vdd vss sg13g2_nor2_1
-xdelay start done dly0 dly1 dly2 dly3 vdd vss delay_line
+xgo1 go1 start vdd vss sg13g2_inv_1
+xgo go go1 vdd vss sg13g2_inv_1
 xdone_b done_b done vdd vss sg13g2_inv_1
-xen_b en_b start done_b vdd vss sg13g2_nand2_1  $ drives the PMOS tail and output switches directly
-xen en en_b vdd vss sg13g2_inv_2  $ double strength for the NMOS tail and output switches
-xrst_b rst_b rst vdd vss sg13g2_inv_1
-cw_en en vss 2f  $ estimate, tail gate routing
-cw_en_b en_b vss 2f  $ estimate, tail gate routing
+xen_b en_b go done_b vdd vss sg13g2_nand2_2  $ drives both PMOS tails
+xen en en_b vdd vss sg13g2_inv_2  $ drives the NMOS tail
+xhold1 hold1 done_b vdd vss sg13g2_inv_1
+xhold hold hold1 vdd vss sg13g2_inv_1
+xsw_b sw_b start hold vdd vss sg13g2_nand2_2  $ drives the PMOS switch and equaliser gates
+xsw sw sw_b vdd vss sg13g2_inv_2  $ drives the NMOS switch and equaliser gates
+xrst_b rst_b rst vdd vss sg13g2_inv_2  $ drives the PMOS reset gates
+xclamp_b clamp_b start done rst vdd vss sg13g2_a21oi_1  $ sources clamped from done to the end of rst
+xclamp clamp clamp_b vdd vss sg13g2_inv_2
 
-* PMOS pair
-xtailp sp en_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.9p ad=2.9p ps=17.45u pd=17.45u  $ tail switch, wide so the pairs keep their vdd/2 drive
-xpp dn inp sp sp sg13_lv_pmos w=6u l=0.5u ng=2 as=1.305p ad=1.305p ps=6.87u pd=6.87u  $ PMOS pair, L for 0.1 V drive at ss, W sets the shared current
-xpn dp inn sp sp sg13_lv_pmos w=6u l=0.5u ng=2 as=1.305p ad=1.305p ps=6.87u pd=6.87u  $ PMOS pair, L for 0.1 V drive at ss, W sets the shared current
+* PMOS half-pairs
+* Each PMOS has its own tail, so the pair stays pseudo-differential while the tails open.
+xtailp_p spp en_b vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=1 as=1.972p ad=1.972p ps=14.18u pd=14.18u  $ tail switch, full vdd on its gate, wide against the pair
+xtailp_n spn en_b vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=1 as=1.972p ad=1.972p ps=14.18u pd=14.18u  $ tail switch, full vdd on its gate, wide against the pair
+xpp dn inp spn vdd sg13_lv_pmos w=10.7u l=0.5u ng=2 as=3.103p ad=1.551p ps=22.56u pd=11.28u  $ L for 0.1 V drive at vdd/2 at ss, W sets the shared current and the gain
+xpn dp inn spp vdd sg13_lv_pmos w=10.7u l=0.5u ng=2 as=3.103p ad=1.551p ps=22.56u pd=11.28u  $ L for 0.1 V drive at vdd/2 at ss, W sets the shared current and the gain
 
-* NMOS pair
-xnp dn inp sn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ NMOS pair, same L, W for gm at the shared current
-xnn dp inn sn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ NMOS pair, same L, W for gm at the shared current
+* NMOS pair and common-mode pair
+* The common-mode pair senses the drains, so the stop moves only its drain and not the outputs.
+xnp dn inp sn vss sg13_lv_nmos w=2.35u l=0.5u ng=1 as=0.6815p ad=0.6815p ps=5.28u pd=5.28u  $ L as the PMOS pair, W sets the balance of the two chords
+xnn dp inn sn vss sg13_lv_nmos w=2.35u l=0.5u ng=1 as=0.6815p ad=0.6815p ps=5.28u pd=5.28u  $ L as the PMOS pair, W sets the balance of the two chords
+xtailn sn en tn vss sg13_lv_nmos w=4.9u l=0.13u ng=1 as=1.421p ad=1.421p ps=10.38u pd=10.38u  $ tail switch, full vdd on its gate, wide against the pair
+xcmp tn dp vss vss sg13_lv_nmos w=3.45u l=0.5u ng=1 as=1p ad=1p ps=7.48u pd=7.48u  $ sinks the PMOS current with the drains near vcm
+xcmn tn dn vss vss sg13_lv_nmos w=3.45u l=0.5u ng=1 as=1p ad=1p ps=7.48u pd=7.48u  $ sinks the PMOS current with the drains near vcm
 
-* common-mode pair, throttles the NMOS side to the PMOS current
-xcmp sn outp tn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ long for headroom, W keeps the output common mode near vcm
-xcmn sn outn tn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ long for headroom, W keeps the output common mode near vcm
-xtailn tn en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ tail switch, drop small against the pair drive
+* drain switches
+xswn_p dp sw outp vss sg13_lv_nmos w=7u l=0.5u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ L for 0.1 V drive at ss, W for under 30 mV of drop at +-100 mV
+xswp_p dp sw_b outp vdd sg13_lv_pmos w=14u l=0.5u ng=1 as=4.06p ad=4.06p ps=28.58u pd=28.58u  $ L for 0.1 V drive at ss, W for under 30 mV of drop at +-100 mV
+xswn_n dn sw outn vss sg13_lv_nmos w=7u l=0.5u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ L for 0.1 V drive at ss, W for under 30 mV of drop at +-100 mV
+xswp_n dn sw_b outn vdd sg13_lv_pmos w=14u l=0.5u ng=1 as=4.06p ad=4.06p ps=28.58u pd=28.58u  $ L for 0.1 V drive at ss, W for under 30 mV of drop at +-100 mV
 
-* output switches, open once done rises
-* With the tails off the pairs would still bridge outp and outn through their floating sources, so the
-* outputs are cut from the pairs for the fine conversion.
-xon_outp outp en dp vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ passes vcm, long for 0.1 V drive at ss, drop under 20 mV
-xop_outp outp en_b dp vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ passes vcm, long for 0.1 V drive at ss, drop under 20 mV
-xon_outn outn en dn vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ passes vcm, long for 0.1 V drive at ss, drop under 20 mV
-xop_outn outn en_b dn vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ passes vcm, long for 0.1 V drive at ss, drop under 20 mV
+* drains and PMOS sources joined while the switches are open
+* Floating apart through tracking, they would keep a charge that depends on the last input.
+xeqd_n dp sw_b dn vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ L for 0.1 V drive at ss, not timed
+xeqd_p dp sw dn vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ L for 0.1 V drive at ss, not timed
+xeqs_n spp sw_b spn vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ L for 0.1 V drive at ss, not timed
+xeqs_p spp sw spn vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ L for 0.1 V drive at ss, not timed
 
-* reset to vcm
-xrn_outp outp rst vcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ passes vcm, long for 0.1 V drive at ss, settles in the reset phase
-xrp_outp outp rst_b vcm vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ passes vcm, long for 0.1 V drive at ss
-xrn_outn outn rst vcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ passes vcm, long for 0.1 V drive at ss, settles in the reset phase
-xrp_outn outn rst_b vcm vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ passes vcm, long for 0.1 V drive at ss
+* reset to vcm in cycle 19, source clamps from done to the end of cycle 19
+xeq outp rst outn vss sg13_lv_nmos w=12u l=0.5u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u  $ takes the output difference to a few uV within the 5 ns at ss
+xrn_outp outp rst vcm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ sets the output common mode, L for 0.1 V drive at ss
+xrp_outp outp rst_b vcm vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ sets the output common mode, L for 0.1 V drive at ss
+xrn_outn outn rst vcm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ sets the output common mode, L for 0.1 V drive at ss
+xrp_outn outn rst_b vcm vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ sets the output common mode, L for 0.1 V drive at ss
+xr_dp dp rst vcm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ small node, L for 0.1 V drive at ss
+xr_dn dn rst vcm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ small node, L for 0.1 V drive at ss
+xr_spp spp clamp vcm vss sg13_lv_nmos w=3u l=0.5u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ takes the source off vdd as the tail opens
+xr_spn spn clamp vcm vss sg13_lv_nmos w=3u l=0.5u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ takes the source off vdd as the tail opens
+xr_sn sn clamp vcm vss sg13_lv_nmos w=3u l=0.5u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ takes the source off vss as the tail opens
 
-cw_outp outp vss 3f  $ estimate, output routing to the fine DAC
-cw_outn outn vss 3f  $ estimate, output routing to the fine DAC
+
+* delay line
+* Four starved falling stages. Each stage node discharges through a rail-gated NMOS and a
+* PMOS whose gate is on vss and whose well is on the node; the PMOS sees vdd/2 at the
+* inverter threshold, as the PMOS pair does, and the NMOS keeps the slow corner inside the window.
+
+* stage 1
+xpre1 a1 go vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
+xsw1 x1 go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
+xrail1 a1 vdd x1 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
+xpdn1 x1 vss a1 a1 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
+xc1 a1 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM
+xc1_3a a1 t1_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
+xc1_3b a1 t1_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
+xt1_3 t1_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
+xc1_2a a1 t1_2 cap_cmim w=1.96u l=1.96u  $ trim unit of dly2
+xt1_2 t1_2 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xc1_1a a1 t1_1 cap_cmim w=1.96u l=1.96u  $ trim unit of dly1
+xt1_1 t1_1 dly1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xinv1 b1 a1 vdd vss sg13g2_inv_1
+
+* stage 2
+xpre2 a2 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
+xsw2 x2 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
+xrail2 a2 vdd x2 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
+xpdn2 x2 vss a2 a2 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
+xc2 a2 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM
+xc2_3a a2 t2_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
+xc2_3b a2 t2_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
+xt2_3 t2_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
+xc2_2a a2 t2_2 cap_cmim w=1.96u l=1.96u  $ trim unit of dly2
+xt2_2 t2_2 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xc2_0a a2 t2_0 cap_cmim w=1.96u l=1.96u  $ trim unit of dly0
+xt2_0 t2_0 dly0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xinv2 b2 a2 vdd vss sg13g2_inv_1
+
+* stage 3
+xpre3 a3 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
+xsw3 x3 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
+xrail3 a3 vdd x3 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
+xpdn3 x3 vss a3 a3 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
+xc3 a3 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM
+xc3_3a a3 t3_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
+xc3_3b a3 t3_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
+xt3_3 t3_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
+xc3_2a a3 t3_2 cap_cmim w=1.96u l=1.96u  $ trim unit of dly2
+xt3_2 t3_2 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xc3_1a a3 t3_1 cap_cmim w=1.96u l=1.96u  $ trim unit of dly1
+xt3_1 t3_1 dly1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xinv3 b3 a3 vdd vss sg13g2_inv_1
+
+* stage 4
+xpre4 a4 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
+xsw4 x4 b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
+xrail4 a4 vdd x4 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
+xpdn4 x4 vss a4 a4 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
+xc4 a4 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM
+xc4_3a a4 t4_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
+xc4_3b a4 t4_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
+xt4_3 t4_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
+xc4_2a a4 t4_2 cap_cmim w=1.96u l=1.96u  $ trim unit of dly2
+xt4_2 t4_2 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xinv4 b4 a4 vdd vss sg13g2_inv_1
+xdone done b4 vdd vss sg13g2_buf_2  $ drives the enable logic
 
 .ends residue_amp

@@ -72,3 +72,118 @@ The plan of GRISA was reviewed before design work by reading the specification a
      - serious
      - Each delay stage starves through a series NMOS and PMOS joined at their sources, gates on opposite rails, beside a small rail-gated NMOS. The mix was set from the delay table for equal gain at the three corners.
      - ``gain`` bench at every corner; ``sizing/gain_prediction.csv``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review, with its netlists, benches, sign-off configuration and a whole clean-clone run, beside three short residue amplifier runs at the typical corner. Its findings changed the plan (test mode, amplifier stop, drift at a fixed code, capacitor instances, bench sources, run time), and the changed plan was read once more. No limit was eased. Figures below name their runs. "CI run" is the whole ``signoff run`` of the clean clone recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The test mode stepped the coarse sum to 9 and 7, so the amplifier saw +-100 mV and saturated at the slow corner. The reading differed from the +-50 mV gain by +0.6, +3.6 and +1.4 %, and trim landed at 3.822 and 4.108.
+     - serious
+     - b1 to b4 step between 1000 and 0111 with both halves of b5 at rest, so the residues are -50 and +50 mV. The reading is (F_down - F_up)/16 and its target is 4.
+     - ``testmode`` and ``gain`` at every corner; ``tests/rtl`` checks the codes.
+   * - D2
+     - The output switches carried the integrating current and took up to 127 mV of the PMOS pair's drain headroom, so the +-100 mV chord fell 0.8 to 1.8 % below the +-50 mV chord.
+     - serious
+     - Drain switches 7 um NMOS and 14 um PMOS, both 0.5 um long, drop 23.5, 25.5 and 29.1 mV at the largest residue (typical, slow, fast). The tails open first, the switches two gate delays later.
+     - ``residue_amp_tb`` (``drop_mv``, ``stop_gap_ps``), schematic.
+   * - D3
+     - Pair drains, sources and tails floated between conversions, so one 10 mV residue came out 43.89 or 42.55 mV after a +100 or a -100 mV residue.
+     - serious
+     - ``rst`` (cycle 19) resets the outputs and drains to ``vcm``. Equalisers join the drains and the PMOS sources while the switches are open, and the sources are clamped to ``vcm`` from the end of amplification to the end of ``rst``. The NMOS tail node sits at ``vss`` through the common-mode pair, so its level is fixed without a switch.
+     - ``residue_amp_tb`` prints ``memory_lsb``: 0.019, 0.010 and 0.020 LSB (typical, slow, fast), schematic.
+   * - D4
+     - The rail-gated starving NMOS carried most of the delay line's current, so a code found at 1.2 V and 27 C drifted by -5.6 % at 1.08 V and -3.8 % at 85 C.
+     - serious
+     - Each stage starves through a rail-gated NMOS and a PMOS whose gate is on ``vss`` and whose well is on the node, both 0.5 um like the pairs. Only that PMOS follows the pairs' supply dependence, and more of it makes the slow corner too slow for the window at code 15. The drift at a fixed code stays above 2 % over supply, so the datasheet gives the rule for a new trim.
+     - ``make drift`` and ``make crossed`` (``blocks/tb/drift_results.txt``, ``blocks/tb/crossed_results.txt``), outside CI.
+   * - D5
+     - The fine DAC's weights were single cap_cmim instances with ``m`` up to 64, which share one mismatch draw.
+     - serious
+     - Every half-unit of the fine DAC and every trim unit is its own instance. ``blocks/fine_dac.sp`` is written by ``blocks/fine_dac.py``. The coarse DAC already had one instance a unit.
+     - ``linearity_mismatch``.
+   * - D6
+     - ``testmode`` compared the reading with the gain of the same +-100 mV conversions, so a 2.3 to 5.3 % error at slow read as 1.42 %.
+     - serious
+     - The reading is compared with the gain probed over the same +-50 mV test conversions (differential output before the first fine decision over differential input before ``amp_go``).
+     - ``testmode_gain``.
+   * - D7
+     - ``power`` averaged to 617.5 ns on a 560 ns run, the sequencer had no wire loads and one NAND drove 48 clock pins.
+     - serious
+     - The window ends at the sixth ``dvalid`` inside the run. ``synth/netlist_to_spice.py`` adds a wire load from each net's fanout and splits the clock sinks over kit buffers.
+     - ``power``.
+   * - D8
+     - Clock, ``en``, ``rst_n``, ``test`` and the trim pins came from ideal sources.
+     - serious
+     - 50 ohm and a 300 fF pad on each of them, with 50 ps edges. The clock also passes the macro's own input buffer.
+     - Every whole-channel bench (``benches/common/channel.sp``).
+   * - D9
+     - The whole CI run took 57 minutes on 8 cores.
+     - serious
+     - Trapezoidal integration at ``reltol=1e-3`` with ``vntol=1e-5`` (25 % fewer Newton iterations than gear at ``reltol=5e-4`` on the same 440 ns, codes unchanged and amplifier outputs within 0.4 mV), twelve trim conversions at most, eight search conversions in ``linearity`` and a shorter ``power`` run.
+     - README run-time table.
+   * - D10
+     - The noise estimate took the fine DAC's reset kT/C on 1 pF differential instead of 0.5 pF a side.
+     - minor
+     - kT/C per side.
+     - ``residue_noise``.
+   * - D11
+     - ``enable`` took its settled code from the sixth conversion and never checked it against the input.
+     - minor
+     - Ten conversions, and the settled code is checked against the code of the applied input.
+     - ``wakeup``.
+   * - D12
+     - Budget misses stood in the datasheet but not in the pending list.
+     - minor
+     - They are listed in ``signoff/pending`` with their figures.
+     - ``signoff/pending``.
+   * - D13
+     - Both set-reset latches powered up metastable in simulation.
+     - minor
+     - Each latch is cleared by the amplifier reset line, which is high while the sequencer is stopped and in cycle 19.
+     - ``sleep`` and ``enable`` start with no conversion.
+   * - D14
+     - At the slow corner t_amp at code 15 was 11.2 ns against a 12.5 ns window.
+     - minor
+     - t_amp at code 15 is 9.59 ns at the slow corner (schematic, ``delay_line_tb``), 2.9 ns inside the window.
+     - ``delay_line_tb`` at slow.
+   * - D15
+     - At the fast corner the sampler's gate reached about 2.29 V, with 1.37 V on ``mguard`` and 2.35 V on the n-wells of ``mp`` and ``my``.
+     - minor
+     - Checked against the kit's ratings: at the fast corner with 0.468 V a side beyond ``vcm`` the largest gate-oxide voltage is 1.42 V, against the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows for the thin oxide. The largest drain-source voltage is 1.68 V on ``mguard`` while it is off, below the 2.0 V minimum drain breakdown of the same sections. The wells reach 2.30 V, far below the 12 V well junction breakdown. No change.
+     - ``sampler_tb`` at fast (``ox_max_v``, ``ds_max_v``, ``well_peak_v``), schematic.
+   * - D16
+     - Without drain switches the pairs would join the two fine top plates through their floating sources after t_amp.
+     - serious
+     - Drain switches are kept and close only while integrating. The tails turn off first and the switches open after them.
+     - ``convert`` at fast (segment centres and both ends).
+   * - D17
+     - Drains and sources held at a fixed level through tracking would make the pairs a nonlinear capacitor on the sampling node.
+     - serious
+     - They are set to ``vcm`` at the end of each conversion and float through tracking and the coarse decisions.
+     - ``convert`` inputs near both ends of the range.
+   * - D18
+     - The trim targets the reading, the rows judge the probed gain, and the attenuation fractions of the two DACs were not bound.
+     - serious
+     - The first reading at code 8 centres the five codes. The trim step is about 1.3 % a code. The coarse top plates get a fixed cap_cmim, so their parasitic fraction equals the fine one, which the amplifier's switches and routing raise to about 11 %. The references rise to 1.13 times 0.4 V to keep full scale.
+     - ``gain`` and ``testmode`` at every corner.
+   * - D19
+     - The CPU plan was not rebuilt from the counted conversions.
+     - serious
+     - The README's table gives each bench's conversions and minutes from the CI run.
+     - README run-time table.
+   * - D20
+     - The sequencer sampled ``test`` on every cycle, so a conversion could mix test and normal decisions.
+     - minor
+     - ``test`` is registered at the start of each conversion.
+     - ``tests/rtl`` (test raised and dropped in mid-conversion).

@@ -40,3 +40,30 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
    * - The test-mode reading falls from code 6 to code 7 at typical and fast, and barely moves with the code at slow (``gain`` bench trim readings, clean-clone CI run, doc/plots/trim.png).
      - Not found yet. The step from 6 to 7 adds only the smallest trim capacitor, so the trim switch's own capacitance or the reading's 0.8 % resolution are the first suspects.
      - Not fixed. The fitted line still gives a code within the trimmed-gain window at typical, but not at slow and fast, which stand in ``signoff/pending``.
+   * - One 10 mV residue came out 1.9 LSB apart after a +100 mV and after a -100 mV residue (``residue_amp_tb``, schematic, typical).
+     - With the reset moved to cycle 19 alone, the pair drains floated apart through tracking and kept a charge that depended on the last input.
+     - An equaliser joins the two drains while the drain switches are open. After the PMOS sources were split, each source followed its own gate and left 0.7 to 0.9 LSB, so a second equaliser joins the sources. At slow the output reset left about 1 mV (0.18 LSB), which a 4 um output equaliser and wider switches to ``vcm`` removed. The memory is now 0.019, 0.010 and 0.020 LSB.
+   * - The chord gain over +-75 mV was 4 % below the chord over +-25 mV (``residue_amp_tb``, schematic, typical).
+     - The common-mode pair's gates sat on the outputs and its sources jumped when the tails opened.
+     - Its gates moved to the pair drains and its sources to ``vss``. What remains (-1.65, -1.20 and +1.50 %) comes from the stop order: the tails open before the drain switches, and the charge added in those 100 ps compresses. A run with an ideal switch opened at ``done`` before the tails gave -0.03 %. The plan keeps the tails first (D16), so this stands in ``signoff/pending``.
+   * - A delay line of starved rising stages ran 2.8 times slower at the slow corner than at typical and left the amplification window at code 15 (``delay_line_tb``, schematic).
+     - The starving PMOS with its gate on ``vss`` follows the pairs' supply dependence but loses far more drive at ss and -20 C than the pairs do.
+     - Falling stages that discharge through a rail-gated NMOS beside that PMOS. The slow corner reaches 9.59 ns at code 15. The supply drift at a fixed code stays near 5 % for each 10 % of supply, because only the PMOS tracks the pairs.
+   * - The drain switches closed after the tails at the slow corner, and the drains took large transients when the tails opened (``residue_amp_tb``, schematic, slow).
+     - The switch gates were driven by single-strength gates.
+     - ``sg13g2_nand2_2`` and ``sg13g2_inv_2`` drive them, and the tails follow two inverters later.
+   * - The residue testbenches found no operating point at ss (``residue_amp_tb``, schematic).
+     - The kit buffer on ``rst`` together with floating nodes; it fails without the amplifier too.
+     - The testbenches start with ``uic`` and one settling conversion.
+   * - The trim step came to 1.86 % a code (``residue_amp_gain_tb``, schematic).
+     - The gain does not follow t_amp one to one, because part of it is set before the tails turn fully on.
+     - Smaller trim units and a larger fixed MIM load: about 1.3 % a code.
+   * - The extracted core gave a residue gain of 4.94 at typical against 4.5 (``core_gain``, extracted, first layout).
+     - The delay-line nodes carry 13 to 14 fF of wiring each where the schematic had estimated 1 fF, which lengthens t_amp from 6.5 to 8.3 ns.
+     - The four fixed MIM loads shrank from 6.97 to 5.95 um square, which brings the extracted gain to 4.09 at typical. The schematic without its wire estimates now reads low (3.40), so every bench simulates the extracted core.
+   * - The test-mode reading was 6.8 % above the probed gain at typical with the extracted core (``testmode``, extracted).
+     - The amplifier's drain and reset switches and its output routing put about 10 % of parasitics on the fine top plates, against about 5 % on the coarse ones, and the reading measures the gain times the ratio of the two DACs' attenuations.
+     - A 56 fF cap_cmim from each coarse top plate to ``vss`` makes the two fractions equal (10.2 % each, from the probed coarse step and the fine DAC's steps in the same run), and the references rise to 1.114 times 0.4 V to keep full scale. The reading is then 0.56 % from the probed gain at typical, within its 1.6 % resolution.
+   * - One linearity mismatch sample stopped with "Timestep too small" at 1.92 us under gear integration at ``reltol=1e-3`` (``linearity`` sample 2, schematic).
+     - The tolerance leaves too little margin for the PSP devices at some decision edges, as the first cut found at the slow corner.
+     - See the run-time section of the README for the settings kept.

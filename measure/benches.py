@@ -1,14 +1,28 @@
 """The figures of each bench, from the files in its run folder."""
 
+from statistics import median
+
 from .records import BenchError, read_conversions, read_rows
-from .transfer import FULL_SCALE, largest_error, worst_period
-from .trim import read_trim, reading
+from .transfer import FULL_SCALE, ideal_code, largest_error, worst_period
+from .trim import STEP_UP_BIT, read_trim, reading
 
 TRANSITIONS = (3, 7, 8, 12)
 
+# Test mode: coarse sums and amplifier input of the step up and the step down. The
+# top-plate parasitics take a few percent off the 50 mV.
+STEP_UP_SUM, STEP_DOWN_SUM = 8, 7
+TEST_RESIDUE = 0.05
+TEST_RESIDUE_TOLERANCE = 0.01
+
+# Wake-up: the settled code must be the code of the applied input within this many LSB,
+# which leaves room for the fine path's offset of a few LSB and catches a stuck channel.
+SETTLED_LIMIT_LSB = 8
+SETTLED_FROM_LAST = 3
+WAKEUP_CONVERSIONS = 10
+
 
 def convert(folder):
-    code, _ = read_trim(folder)
+    trim = read_trim(folder)
     conversions = read_conversions(folder / "conversions.txt", minimum=18)
     beyond = [conversion for conversion in conversions if abs(conversion.vin) > FULL_SCALE / 2]
     if len(beyond) < 2:
@@ -16,7 +30,8 @@ def convert(folder):
     figures = {
         "code_error_lsb": abs(largest_error(conversions)),
         "dvalid_period_cycles": worst_period(conversions),
-        "trim_code": code,
+        "trim_code": trim.code,
+        "trim_conversions": trim.conversions,
     }
     for conversion in beyond:
         figures["clip_high_code" if conversion.vin > 0 else "clip_low_code"] = conversion.word
@@ -24,15 +39,16 @@ def convert(folder):
 
 
 class Probe:
-    """One row of probe.ctl: the output word, the coarse sum and the amplifier's input and output."""
+    """One row of probe.ctl: the output word, the coarse sum, the amplifier's input and
+    output, and each fine top plate's distance from vcm before amplification."""
 
     def __init__(self, row):
-        self.pulse, word, coarse, self.amp_in, self.amp_out = row
+        self.pulse, word, coarse, self.amp_in, self.amp_out, self.rest_p, self.rest_n = row
         self.word, self.coarse = int(word), int(coarse)
 
 
 def read_probes(path, count):
-    probes = [Probe(row) for row in read_rows(path, 5, minimum=count)]
+    probes = [Probe(row) for row in read_rows(path, 7, minimum=count)]
     if len(probes) != count:
         raise BenchError(f"{path.name} holds {len(probes)} conversions where {count} belong")
     return probes
@@ -46,23 +62,64 @@ def chord_gain(up, down):
     return (down.amp_out - up.amp_out) / swing
 
 
+def test_pairs(probes):
+    """Step-up and step-down pairs of test conversions, checked for their code and residue."""
+    pairs = list(zip(probes[0::2], probes[1::2]))
+    for up, down in pairs:
+        for probe, sums, residue, name in ((up, STEP_UP_SUM, -TEST_RESIDUE, "step up"),
+                                           (down, STEP_DOWN_SUM, TEST_RESIDUE, "step down")):
+            if probe.coarse != sums:
+                raise BenchError(f"pulse {probe.pulse:g}: the {name} set coarse sum {probe.coarse}, not {sums}")
+            if abs(probe.amp_in - residue) > TEST_RESIDUE_TOLERANCE:
+                raise BenchError(f"pulse {probe.pulse:g}: the {name} left {probe.amp_in * 1e3:.1f} mV "
+                                 f"at the amplifier, not {residue * 1e3:.0f} mV")
+        if not up.word & STEP_UP_BIT or down.word & STEP_UP_BIT:
+            raise BenchError(f"pulses {up.pulse:g} and {down.pulse:g} are not flagged as a step up and a step down")
+    return pairs
+
+
+def fine_rest_mv(probes):
+    """The fine top plates' largest distance from vcm just before amplification."""
+    return max(max(abs(probe.rest_p), abs(probe.rest_n)) for probe in probes) * 1e3
+
+
 def testmode(folder):
     probes = read_probes(folder / "probes.txt", 4)
     worst = None
-    for up, down in zip(probes[0::2], probes[1::2]):
+    for up, down in test_pairs(probes):
         read, probed = reading(up.word, down.word), chord_gain(up, down)
         error = abs(read / probed - 1) * 100
         if worst is None or error > worst[0]:
             worst = (error, read, probed)
     error, read, probed = worst
-    return {"gain_read_error_pct": error, "gain_read": read, "gain_probed": probed}
+    return {
+        "gain_read_error_pct": error,
+        "gain_read": read,
+        "gain_probed": probed,
+        "residue_up_mv": probes[0].amp_in * 1e3,
+        "residue_down_mv": probes[1].amp_in * 1e3,
+        "fine_rest_mv": fine_rest_mv(probes),
+    }
 
 
 def gain(folder):
-    code, _ = read_trim(folder)
-    untrimmed = read_probes(folder / "probes_untrimmed.txt", 2)
+    trim = read_trim(folder)
+    first = read_probes(folder / "probes_first.txt", 2)
     trimmed = read_probes(folder / "probes_trimmed.txt", 2)
-    return {"gain_untrimmed": chord_gain(*untrimmed), "gain_trimmed": chord_gain(*trimmed), "trim_code": code}
+    untrimmed = read_probes(folder / "probes_untrimmed.txt", 2)
+    (first_pair,), (trimmed_pair,), (untrimmed_pair,) = map(test_pairs, (first, trimmed, untrimmed))
+    if reading(first_pair[0].word, first_pair[1].word) != trim.first_reading:
+        raise BenchError("the first probed pair is not the pair that the trim read first")
+    return {
+        "gain_untrimmed": chord_gain(*untrimmed_pair),
+        "gain_trimmed": chord_gain(*trimmed_pair),
+        "trim_code": trim.code,
+        "trim_conversions": trim.conversions,
+        "gain_first": chord_gain(*first_pair),
+        "reading_first": trim.first_reading,
+        "reading_later": reading(untrimmed_pair[0].word, untrimmed_pair[1].word),
+        "fine_rest_mv": fine_rest_mv(first + trimmed + untrimmed),
+    }
 
 
 def fit_error(points):
@@ -78,7 +135,7 @@ def fit_error(points):
 
 
 def linearity(folder):
-    code, _ = read_trim(folder)
+    trim = read_trim(folder)
     conversions = read_conversions(folder / "conversions.txt", minimum=8)
     probes = read_probes(folder / "probes.txt", 8)
     if len(conversions) != 8:
@@ -91,17 +148,25 @@ def linearity(folder):
     return {
         "fit_error_lsb": fit_error([(conversion.vin, conversion.word) for conversion in conversions]),
         "residue_max_mv": max(abs(probe.amp_in) for probe in probes) * 1e3,
-        "trim_code": code,
+        "trim_code": trim.code,
+        "trim_conversions": trim.conversions,
     }
 
 
 def enable(folder):
-    conversions = read_conversions(folder / "conversions.txt", minimum=6)
+    conversions = read_conversions(folder / "conversions.txt", minimum=WAKEUP_CONVERSIONS)
+    if len(conversions) != WAKEUP_CONVERSIONS:
+        raise BenchError(f"{len(conversions)} conversions after enable where {WAKEUP_CONVERSIONS} belong")
     (_, interrupted), = read_rows(folder / "interrupt.txt", 2)
-    settled = conversions[-1].word
+    settled = median(conversion.word for conversion in conversions[-SETTLED_FROM_LAST:])
+    expected = ideal_code(conversions[-1].vin)
+    if abs(settled - expected) > SETTLED_LIMIT_LSB:
+        raise BenchError(f"the settled code {settled:g} is not the code {expected} of the applied input "
+                         f"within {SETTLED_LIMIT_LSB} LSB")
     return {
         "first_error_lsb": abs(conversions[0].word - settled),
         "third_error_lsb": abs(conversions[2].word - settled),
+        "settled_error_lsb": abs(settled - expected),
         "interrupted_valids": round(interrupted),
     }
 

@@ -1,8 +1,8 @@
 // The core runs one 20-cycle conversion after another on the rising edge of clk_n, which is
 // the falling edge of the bench clock. A cycle counter decides when each control line moves,
 // the decisions are registered on the same edges, and the output register loads the clipped
-// sum 64 C + F - 128 at the end of cycle 18. Comparator clocks are the high phase of clk
-// gated by enables that only change while clk is low.
+// sum 64 C + F - 128 at the end of cycle 18. In test mode, which is sampled once at the start
+// of a conversion, the coarse decisions are replaced by a fixed step of one coarse LSB.
 `timescale 1ps / 1ps
 
 module grisa_sequencer_core (
@@ -27,6 +27,8 @@ module grisa_sequencer_core (
 
   localparam logic [4:0] LAST_CYCLE = 5'd19;
   localparam logic [4:0] FIRST_COARSE = 5'd3;
+  localparam logic [4:0] LAST_COARSE = 5'd7;
+  localparam logic [4:0] AMPLIFY = 5'd9;
   localparam logic [4:0] FIRST_FINE = 5'd11;
   localparam logic [4:0] LOAD_CYCLE = 5'd18;
 
@@ -55,7 +57,19 @@ module grisa_sequencer_core (
     else cycle <= next_cycle;
   end
 
+  // Mode of the conversion that starts on this edge
+  logic test_run;
+
+  always_ff @(posedge clk_n or negedge running) begin
+    if (!running) test_run <= 1'b0;
+    else if (cycle == LAST_CYCLE) test_run <= test;
+  end
+
   // Phase controls
+  // rst_amp is high for cycle 19 and whenever the core is held, and it also clears both
+  // comparators' latches. Because the output register takes f8 straight from the fine
+  // comparator on the edge that raises rst_amp, that clear must arrive after the register's
+  // hold time, which the clock-to-output delay and the analog top's buffers give.
   logic cmpc_en;
   logic cmpf_en;
 
@@ -68,21 +82,24 @@ module grisa_sequencer_core (
       rst_amp <= 1'b1;
     end else begin
       trk     <= next_cycle < FIRST_COARSE;
-      cmpc_en <= next_cycle >= FIRST_COARSE && next_cycle <= 5'd7;
+      cmpc_en <= !test_run && next_cycle >= FIRST_COARSE && next_cycle <= LAST_COARSE;
       cmpf_en <= next_cycle >= FIRST_FINE && next_cycle <= LOAD_CYCLE;
-      amp_go  <= next_cycle >= 5'd9 && next_cycle <= LOAD_CYCLE;
-      rst_amp <= next_cycle <= 5'd7 || next_cycle == LAST_CYCLE;
+      amp_go  <= next_cycle >= AMPLIFY && next_cycle <= LOAD_CYCLE;
+      rst_amp <= next_cycle == LAST_CYCLE;
     end
   end
 
   assign cmpc = ~clk_n & cmpc_en;
   assign cmpf = ~clk_n & cmpf_en;
 
-  // Test-mode coarse pattern, sum 9 then sum 7
+  // Test-mode coarse code: b1 to b4 step between 1000 and 0111 and both halves of b5 rest,
+  // which puts the DAC half a unit above or below a shorted input.
   logic step_up;
-  logic [4:0] test_bits;
+  logic [4:0] test_p;
+  logic [4:0] test_n;
 
-  assign test_bits = step_up ? 5'b01001 : 5'b01110;
+  assign test_p = step_up ? 5'b00001 : 5'b01110;
+  assign test_n = step_up ? 5'b01110 : 5'b00001;
 
   // Coarse decisions, kept in cp (b1 in bit 0) up to the edge that loads dout
   always_ff @(posedge clk_n or negedge running) begin
@@ -95,8 +112,8 @@ module grisa_sequencer_core (
     end else begin
       for (int j = 0; j < 5; j++) begin
         if (cycle == FIRST_COARSE + 5'(j)) begin
-          cp[j] <= test ? test_bits[j] : ccmp;
-          cn[j] <= test ? !test_bits[j] : !ccmp;
+          cp[j] <= test_run ? test_p[j] : ccmp;
+          cn[j] <= test_run ? test_n[j] : !ccmp;
         end
       end
     end
@@ -139,6 +156,7 @@ module grisa_sequencer_core (
     else clipped = 10'(raw_code - 12'd128);
   end
 
+  // A normal conversion sets step_up, so test mode always begins with a step up.
   always_ff @(posedge clk_n or negedge running) begin
     if (!running) begin
       dout    <= '0;
@@ -147,8 +165,8 @@ module grisa_sequencer_core (
     end else begin
       dvalid <= cycle == LOAD_CYCLE;
       if (cycle == LOAD_CYCLE) begin
-        dout <= test ? {1'b0, step_up, fine_code} : clipped;
-        if (test) step_up <= !step_up;
+        dout    <= test_run ? {1'b0, step_up, fine_code} : clipped;
+        step_up <= !test_run || !step_up;
       end
     end
   end

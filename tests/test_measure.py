@@ -5,7 +5,7 @@ import pytest
 from measure import benches
 from measure.records import BenchError, Conversion, read_conversions
 from measure.transfer import LSB, ideal_code, largest_error, worst_period
-from measure.trim import choose_code, fit_line, reading
+from measure.trim import choose_code, fit_line, planned_codes, read_trim, reading
 
 
 def conversion(vin, word, time=0.0):
@@ -61,13 +61,24 @@ def test_period_picks_the_odd_one_in_both_orders():
 # trim
 
 def test_reading_of_gain_four():
-    # step up leaves F = 64 (word 256 + 64), step down F = 192
-    assert reading(256 + 64, 192) == 4.0
+    # residues of -50 and +50 mV: step up leaves F = 96 (word 256 + 96), step down F = 160
+    assert reading(256 + 96, 160) == 4.0
 
 
 def test_reading_with_swapped_steps_fails():
     with pytest.raises(BenchError):
-        reading(192, 256 + 64)
+        reading(160, 256 + 96)
+
+
+def test_planned_codes_centre_on_the_prediction():
+    assert planned_codes(8, 4.0, 4.0, 0.012) == [6, 7, 8, 9, 10]
+    # 4/3.8 - 1 = 5.3 %, 4.4 steps above code 8
+    assert planned_codes(8, 3.8, 4.0, 0.012) == [10, 11, 12, 13, 14]
+
+
+def test_planned_codes_stay_within_the_code_range():
+    assert planned_codes(8, 3.5, 4.0, 0.012) == [11, 12, 13, 14, 15]
+    assert planned_codes(8, 4.6, 4.0, 0.012) == [0, 1, 2, 3, 4]
 
 
 def test_fit_and_choice():
@@ -89,6 +100,60 @@ def test_choice_clips_to_the_code_range():
 def test_falling_gain_fails():
     with pytest.raises(BenchError):
         choose_code([6, 7, 8], [4.1, 4.0, 3.9], 4.0)
+
+
+def trim_words(gain_at_8, step_per_code, code):
+    """Step-up and step-down words of an ideal channel whose gain rises linearly with the code."""
+    steps = round(16 * gain_at_8 * (1 + step_per_code * (code - 8)))
+    return 256 + 128 - steps // 2, 128 - steps // 2 + steps
+
+
+def write_trim(folder, gain_at_8, codes, chosen, step_per_code=0.012):
+    write(folder / "trim.txt", [[code, *trim_words(gain_at_8, step_per_code, code)] for code in codes])
+    write(folder / "trim_choice.txt", [[chosen, 4, 0.012]])
+
+
+def test_trim_reuses_the_first_reading(tmp_path):
+    # 3.94 at code 8 predicts code 9 (1.3 steps), so 7 to 11 are read and code 8 is reused
+    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 9)
+    trim = read_trim(tmp_path)
+    assert trim.codes == [7, 8, 9, 10, 11]
+    assert trim.conversions == 10
+    assert trim.code == 9
+    assert trim.first_reading == reading(*trim_words(3.94, 0.012, 8))
+
+
+def test_trim_of_a_low_gain_reads_six_pairs(tmp_path):
+    write_trim(tmp_path, 3.7, [8, 11, 12, 13, 14, 15], 15)
+    trim = read_trim(tmp_path)
+    assert trim.codes == [11, 12, 13, 14, 15]
+    assert trim.conversions == 12
+    assert trim.code == 15
+
+
+def test_trim_reading_other_codes_fails(tmp_path):
+    write_trim(tmp_path, 3.94, [8, 6, 7, 9, 10], 9)
+    with pytest.raises(BenchError):
+        read_trim(tmp_path)
+
+
+def test_trim_with_a_code_read_twice_fails(tmp_path):
+    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11, 11], 9)
+    with pytest.raises(BenchError):
+        read_trim(tmp_path)
+
+
+def test_trim_choice_the_rule_would_not_make_fails(tmp_path):
+    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 10)
+    with pytest.raises(BenchError):
+        read_trim(tmp_path)
+
+
+def test_trim_without_its_choice_fails(tmp_path):
+    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 9)
+    (tmp_path / "trim_choice.txt").unlink()
+    with pytest.raises(BenchError):
+        read_trim(tmp_path)
 
 
 # bench files
@@ -115,14 +180,12 @@ def test_input_moving_in_its_window_fails(tmp_path):
         read_conversions(path)
 
 
-def convert_folder(tmp_path, words, chosen=8):
+def convert_folder(tmp_path, words, chosen=9):
     inputs = [(code - 511.5) * LSB for code in (25, 90, 156, 221, 286, 352, 417, 482,
                                                 547, 613, 678, 743, 809, 874, 939, 1004)] + [0.9, -0.9]
     write(tmp_path / "conversions.txt",
           [[k + 1, (k + 1) * 100e-9, vin, vin, vin, word] for k, (vin, word) in enumerate(zip(inputs, words))])
-    write(tmp_path / "trim.txt", [[6, 256 + 66, 190], [7, 256 + 65, 191], [8, 256 + 64, 192],
-                                  [9, 256 + 63, 193], [10, 256 + 62, 194]])
-    write(tmp_path / "trim_choice.txt", [[chosen, 4.0]])
+    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], chosen)
     return [ideal_code(vin) for vin in inputs]
 
 
@@ -135,7 +198,8 @@ def test_convert_known_answer(tmp_path):
     assert figures["dvalid_period_cycles"] == 20
     assert figures["clip_high_code"] == 1023
     assert figures["clip_low_code"] == 0
-    assert figures["trim_code"] == 8
+    assert figures["trim_code"] == 9
+    assert figures["trim_conversions"] == 10
 
 
 def test_convert_rejects_a_code_the_rule_would_not_pick(tmp_path):
@@ -147,41 +211,110 @@ def test_convert_rejects_a_code_the_rule_would_not_pick(tmp_path):
 
 # probed gain
 
-def probe_rows(pairs):
-    """pairs of (word, coarse, amp_in, amp_out) rows"""
-    return [[k + 1, *row] for k, row in enumerate(pairs)]
+def probe_rows(rows):
+    """(word, coarse, amp_in, amp_out) rows, with the fine top plates 1 mV from vcm"""
+    return [[k + 1, *row, 0.001, -0.001] for k, row in enumerate(rows)]
+
+
+def step_pair(gain, residue=0.048, fine_code_up=96):
+    """A step up and a step down around a shorted input, read as 4.0"""
+    return [(256 + fine_code_up, 8, -residue, -gain * residue), (fine_code_up + 64, 7, residue, gain * residue)]
 
 
 def test_testmode_reading_against_probe(tmp_path):
-    # reading 4.0; probed gain 0.8 V / 0.2 V = 4.0 on the first pair, 3.9 on the second
-    write(tmp_path / "probes.txt", probe_rows([(256 + 64, 9, -0.1, -0.4), (192, 7, 0.1, 0.4),
-                                               (256 + 64, 9, -0.1, -0.39), (192, 7, 0.1, 0.39)]))
+    # reading 4.0 on both pairs; probed gain 4.0 on the first pair, 3.9 on the second
+    write(tmp_path / "probes.txt", probe_rows(step_pair(4.0) + step_pair(3.9)))
     figures = benches.testmode(tmp_path)
+    assert figures["gain_read"] == 4.0
     assert figures["gain_read_error_pct"] == pytest.approx(100 * (4.0 / 3.9 - 1))
     assert figures["gain_probed"] == pytest.approx(3.9)
+    assert figures["residue_up_mv"] == pytest.approx(-48)
+    assert figures["residue_down_mv"] == pytest.approx(48)
+    assert figures["fine_rest_mv"] == pytest.approx(1)
 
 
 def test_testmode_worst_pair_in_the_other_order(tmp_path):
-    write(tmp_path / "probes.txt", probe_rows([(256 + 64, 9, -0.1, -0.39), (192, 7, 0.1, 0.39),
-                                               (256 + 64, 9, -0.1, -0.4), (192, 7, 0.1, 0.4)]))
+    write(tmp_path / "probes.txt", probe_rows(step_pair(3.9) + step_pair(4.0)))
     assert benches.testmode(tmp_path)["gain_probed"] == pytest.approx(3.9)
 
 
+def test_fine_plates_off_vcm_show_in_the_figure(tmp_path):
+    rows = probe_rows(step_pair(4.0) * 2)
+    rows[2][-2] = -0.0231
+    write(tmp_path / "probes.txt", rows)
+    assert benches.testmode(tmp_path)["fine_rest_mv"] == pytest.approx(23.1)
+
+
 def test_inverted_amplifier_reads_negative_gain(tmp_path):
-    write(tmp_path / "probes.txt", probe_rows([(256 + 64, 9, -0.1, 0.4), (192, 7, 0.1, -0.4)] * 2))
+    write(tmp_path / "probes.txt", probe_rows(step_pair(-4.0) * 2))
     assert benches.testmode(tmp_path)["gain_probed"] == pytest.approx(-4.0)
 
 
-def test_probe_with_input_steps_swapped_fails(tmp_path):
-    write(tmp_path / "probes.txt", probe_rows([(256 + 64, 9, 0.1, -0.4), (192, 7, -0.1, 0.4)] * 2))
+def test_test_residues_of_the_wrong_sign_fail(tmp_path):
+    pair = step_pair(4.0)
+    swapped = [(pair[0][0], 8, 0.048, 0.19), (pair[1][0], 7, -0.048, -0.19)]
+    write(tmp_path / "probes.txt", probe_rows(swapped * 2))
+    with pytest.raises(BenchError):
+        benches.testmode(tmp_path)
+
+
+def test_test_residues_of_a_whole_unit_fail(tmp_path):
+    write(tmp_path / "probes.txt", probe_rows(step_pair(4.0, residue=0.098) * 2))
+    with pytest.raises(BenchError):
+        benches.testmode(tmp_path)
+
+
+def test_test_step_with_the_wrong_coarse_sum_fails(tmp_path):
+    pair = step_pair(4.0)
+    write(tmp_path / "probes.txt", probe_rows([(pair[0][0], 9, *pair[0][2:]), pair[1]] * 2))
     with pytest.raises(BenchError):
         benches.testmode(tmp_path)
 
 
 def test_probe_file_short_fails(tmp_path):
-    write(tmp_path / "probes.txt", probe_rows([(256 + 64, 9, -0.1, -0.4)]))
+    write(tmp_path / "probes.txt", probe_rows(step_pair(4.0)[:1]))
     with pytest.raises(BenchError):
         benches.testmode(tmp_path)
+
+
+def test_probe_rows_of_the_old_width_fail(tmp_path):
+    write(tmp_path / "probes.txt", [row[:5] for row in probe_rows(step_pair(4.0) * 2)])
+    with pytest.raises(BenchError):
+        benches.testmode(tmp_path)
+
+
+def gain_folder(tmp_path, first, trimmed, untrimmed):
+    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 9)
+    words_up, words_down = trim_words(3.94, 0.012, 8)
+    first = [(words_up, *first[0][1:]), (words_down, *first[1][1:])]
+    write(tmp_path / "probes_first.txt", probe_rows(first))
+    write(tmp_path / "probes_trimmed.txt", probe_rows(trimmed))
+    write(tmp_path / "probes_untrimmed.txt", probe_rows(untrimmed))
+
+
+def test_gain_known_answer(tmp_path):
+    gain_folder(tmp_path, step_pair(3.95), step_pair(4.01), step_pair(3.93, fine_code_up=97))
+    figures = benches.gain(tmp_path)
+    assert figures["gain_untrimmed"] == pytest.approx(3.93)
+    assert figures["gain_trimmed"] == pytest.approx(4.01)
+    assert figures["gain_first"] == pytest.approx(3.95)
+    assert figures["trim_code"] == 9
+    assert figures["reading_first"] == reading(*trim_words(3.94, 0.012, 8))
+    assert figures["reading_later"] == 4.0
+
+
+def test_gain_with_probes_missing_fails(tmp_path):
+    gain_folder(tmp_path, step_pair(3.95), step_pair(4.01), step_pair(3.93))
+    (tmp_path / "probes_untrimmed.txt").unlink()
+    with pytest.raises(BenchError):
+        benches.gain(tmp_path)
+
+
+def test_gain_whose_first_probe_is_not_the_first_reading_fails(tmp_path):
+    gain_folder(tmp_path, step_pair(3.95), step_pair(4.01), step_pair(3.93))
+    write(tmp_path / "probes_first.txt", probe_rows(step_pair(3.95)))
+    with pytest.raises(BenchError):
+        benches.gain(tmp_path)
 
 
 # linearity
@@ -193,9 +326,7 @@ def linearity_folder(tmp_path, words, coarse):
     write(tmp_path / "probes.txt",
           probe_rows([(word, sums, 0.05 if k % 2 == 0 else -0.05, 0.0)
                       for k, (word, sums) in enumerate(zip(words, coarse))]))
-    write(tmp_path / "trim.txt", [[6, 256 + 66, 190], [7, 256 + 65, 191], [8, 256 + 64, 192],
-                                  [9, 256 + 63, 193], [10, 256 + 62, 194]])
-    write(tmp_path / "trim_choice.txt", [[8, 4.0]])
+    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 9)
     return inputs
 
 
@@ -228,11 +359,41 @@ def test_linearity_pair_that_does_not_straddle_fails(tmp_path):
 
 # wake-up
 
-def test_enable_errors_against_settled_code(tmp_path):
+def enable_folder(tmp_path, words, vin=(576 - 511.5) * LSB, interrupted=0.02):
     write(tmp_path / "conversions.txt",
-          [[k + 1, (k + 1) * 100e-9, 0.1, 0.1, 0.1, word] for k, word in enumerate([590, 577, 575, 576, 576, 576])])
-    write(tmp_path / "interrupt.txt", [[7e-7, 0.02]])
+          [[k + 1, (k + 1) * 100e-9, vin, vin, vin, word] for k, word in enumerate(words)])
+    write(tmp_path / "interrupt.txt", [[1.1e-6, interrupted]])
+
+
+def test_enable_errors_against_settled_code(tmp_path):
+    enable_folder(tmp_path, [590, 577, 575, 576, 576, 576, 577, 576, 575, 576])
     figures = benches.enable(tmp_path)
     assert figures["first_error_lsb"] == 14
     assert figures["third_error_lsb"] == 1
+    assert figures["settled_error_lsb"] == 0
     assert figures["interrupted_valids"] == 0
+
+
+def test_enable_counts_a_dvalid_of_the_interrupted_conversion(tmp_path):
+    enable_folder(tmp_path, [576] * 10, interrupted=0.98)
+    assert benches.enable(tmp_path)["interrupted_valids"] == 1
+
+
+def test_enable_stuck_on_one_code_fails(tmp_path):
+    enable_folder(tmp_path, [512] * 10)
+    with pytest.raises(BenchError):
+        benches.enable(tmp_path)
+
+
+def test_enable_settled_a_few_codes_off_passes_and_more_fails(tmp_path):
+    enable_folder(tmp_path, [584] * 10)
+    assert benches.enable(tmp_path)["settled_error_lsb"] == 8
+    enable_folder(tmp_path, [585] * 10)
+    with pytest.raises(BenchError):
+        benches.enable(tmp_path)
+
+
+def test_enable_with_too_few_conversions_fails(tmp_path):
+    enable_folder(tmp_path, [576] * 6)
+    with pytest.raises(BenchError):
+        benches.enable(tmp_path)

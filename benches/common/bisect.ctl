@@ -1,21 +1,21 @@
 *ng_script
-* One bisection step of the linearity bench: the four conversions before the
-* current one each halve the bracket of their transition, using the coarse sum
-* that the sequencer set.
+* One bisection step of the linearity search: the four conversions from dvalid
+* pulse pulse_first on each halve the bracket of their transition, by the coarse
+* sum that the sequencer set. Expects word.ctl to have run on the last transient.
 
 let coarse = 8*(v(xdut.cp0) gt vth) + 4*(v(xdut.cp1) gt vth) + 2*(v(xdut.cp2) gt vth)
 let coarse = coarse + (v(xdut.cp3) gt vth) + (v(xdut.cp4) gt vth)
-let step_item = 0
-while step_item lt 4
-  let pulse = conversion - 4 + step_item + 1
+let item = 0
+while item lt 4
+  let pulse = pulse_first + item
   meas tran tvalid when v(dvalid)=vth rise=$&pulse
-  let tcoarse = tvalid - 40e-9
+  let tcoarse = tvalid - 8*t_clk
   meas tran csum find coarse at=$&tcoarse
-  if csum gt below[step_item]
-    let high[step_item] = middle[step_item]
+  if csum gt below[item]
+    let high[item] = middle[item]
   else
-    let low[step_item] = middle[step_item]
+    let low[item] = middle[item]
   end
-  let step_item = step_item + 1
+  let item = item + 1
 end
 let middle = (low + high)/2

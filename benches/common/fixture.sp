@@ -1,14 +1,43 @@
-* GRISA bench fixture: supplies, references, clock and output loads
-* Inputs, enable, reset, test and trim pins are set by each bench.
+* GRISA bench fixture: timing and trim constants, supplies and references
 
-.param vcm_level = {vdd/2}
-.param ref_scale = 1.045
-.param ref_half = {0.4*ref_scale}
+* conversion timing
+* Conversion k tracks from tfirst + k tconv. The reset is released at trst, the two
+* synchroniser flip-flops take the falling clock edges at 12.5 and 17.5 ns and the
+* counter starts the first conversion on the next one.
 .param tclk = 5n
 .param tconv = {20*tclk}
-.param t0 = 22.5n
-.param tmove = {t0 - 2n}
+.param trst = 11n
+.param tfirst = 22.5n
+* pins move this long before the conversion they are meant for, in the last cycle of the one before
+.param tmove = 2n
+.param tedge = 50p
+
+* production trim: first code, designed gain step a code (as a fraction) and target reading
+.param trim_first_code = 8
+.param trim_step = 0.012
+.param trim_target = 4
+
+* references
+.param vcm_level = {vdd/2}
+.param ref_scale = 1.114
+.param ref_half = {0.4*ref_scale}
+
+* source resistance and pad capacitance of the clock and control pins
+.param pin_res = 50
+.param pin_cap = 300f
+
 .func bit(c, i) {floor(c/pow(2, i)) - 2*floor(c/pow(2, i + 1))}
+
+.csparam vdd_level = {vdd}
+.csparam t_clk = {tclk}
+.csparam t_conv = {tconv}
+.csparam t_first = {tfirst}
+.csparam t_move = {tmove}
+.csparam t_edge = {tedge}
+.csparam trim_first_code = {trim_first_code}
+.csparam trim_step = {trim_step}
+.csparam trim_target = {trim_target}
+.csparam ref_half = {ref_half}
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -24,19 +53,3 @@ crefp vrefp 0 1n
 vrefn_src vrefn_s 0 {vcm_level - ref_half}
 rrefn vrefn_s vrefn 2
 crefn vrefn 0 1n
-
-* 200 MHz clock, 50 ps edges, rising at multiples of tclk
-vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
-
-* output loads, about one gate input and its wire each
-cld0 dout0 0 5f
-cld1 dout1 0 5f
-cld2 dout2 0 5f
-cld3 dout3 0 5f
-cld4 dout4 0 5f
-cld5 dout5 0 5f
-cld6 dout6 0 5f
-cld7 dout7 0 5f
-cld8 dout8 0 5f
-cld9 dout9 0 5f
-cldv dvalid 0 5f

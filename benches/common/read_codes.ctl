@@ -7,10 +7,10 @@
 let pulse = code_first
 while pulse lt code_first + code_count
   meas tran tvalid when v(dvalid)=vth rise=$&pulse
-  let tread = tvalid + 2.5e-9
-  let tsample = tvalid - 16*5e-9
-  let tstart = tsample - 2.5*5e-9
-  let tsettle = tsample + 9*5e-9
+  let tread = tvalid + 1e-9
+  let tsample = tvalid - 16*t_clk
+  let tstart = tsample - 2.5*t_clk
+  let tsettle = tsample + 9*t_clk
   meas tran dword find word at=$&tread
   meas tran vsample find input at=$&tsample
   meas tran vstart find input at=$&tstart

@@ -30,5 +30,8 @@ abridge_out [d_trk d_cmpc d_cp0 d_cp1 d_cp2 d_cp3 d_cp4 d_cn0 d_cn1 d_cn2 d_cn3 
 * A single threshold at vdd/2 keeps x out of Icarus, which would otherwise see every
 * clock edge twice.
 .model sequencer_cosim_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model sequencer_cosim_core d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/grisa_sequencer_cosim.vvp"] delay=1p)
+* With 1 ps from clock to output, the clock edge that comes through the pin network
+* makes ngspice retake steps that the core has already run past (XSPICE time is behind
+* vtime). A delay of 20 ps, still well below the gate-level clock-to-output, avoids that.
+.model sequencer_cosim_core d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/grisa_sequencer_cosim.vvp"] delay=20p)
 .model sequencer_cosim_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)

@@ -23,7 +23,7 @@ rsrcn srcn inn 50
 xtopp inp 0 cap_cmim w=25.77u l=25.77u
 xtopn inn 0 cap_cmim w=25.77u l=25.77u
 
-xdut inp inn clk outp outn vdd vss coarse_comparator
+xdut inp inn clk vss outp outn vdd vss coarse_comparator
 
 * next stage
 xloadp bufp outp vdd vss sg13g2_buf_2

@@ -53,7 +53,7 @@ xdut topp topn cp0 cp1 cp2 cp3 cp4 cn0 cn1 cn2 cn3 cn4 vrefp vrefn vdd vss coars
 * comparator held in reset, its outputs on the next stage
 vclock clkin 0 0
 xclkbuf clk clkin vdd vss sg13g2_buf_2
-xcomparator topp topn clk outp outn vdd vss coarse_comparator
+xcomparator topp topn clk vss outp outn vdd vss coarse_comparator
 xloadp bufp outp vdd vss sg13g2_buf_2
 xloadn bufn outn vdd vss sg13g2_buf_2
 

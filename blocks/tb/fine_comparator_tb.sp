@@ -15,13 +15,13 @@ ctn inn 0 0.5p
 * 200 MHz clock through a kit buffer
 vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 xbclk clk clk_src vdd vss sg13g2_buf_2
-xdut inp inn clk outp outn vdd vss fine_comparator
+xdut inp inn clk vss outp outn vdd vss fine_comparator
 xlp lp outp vdd vss sg13g2_inv_1
 xln ln outn vdd vss sg13g2_inv_1
 
 * frozen copy for .noise: clock high, integration nodes held at vdd, pair current read out through H sources
 vnin ninp vcm_src dc 0 ac 1
-xfrozen ninp vcm_src vdd fop fon vdd vss fine_comparator
+xfrozen ninp vcm_src vdd vss fop fon vdd vss fine_comparator
 vfp vdd xfrozen.dip 0
 vfn vdd xfrozen.din 0
 hsp nsp 0 vfp 1k

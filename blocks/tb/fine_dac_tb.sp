@@ -18,7 +18,7 @@ crn vrefn 0 1n
 vrst rst_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 xbrst rst rst_src vdd vss sg13g2_buf_2
 xamp vcm vcm topp topn vss rst vss vss vss vss vcm vdd vss residue_amp
-xcmp topp topn vss cmpp cmpn vdd vss fine_comparator
+xcmp topp topn vss vss cmpp cmpn vdd vss fine_comparator
 
 * MSB decision "topp > topn" at 10 ns, then weight 32 the other way at 20 ns
 vfp0 fp0_src 0 pwl(0 0 10n 0 10.05n {vdd})

@@ -6,8 +6,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * input: low extreme, high extreme, low extreme, mid-scale, one level per conversion
-vsource src 0 pwl(0 {vdd/2-0.4} 100n {vdd/2-0.4} 100.05n {vdd/2+0.4} 200n {vdd/2+0.4}
-+ 200.05n {vdd/2-0.4} 300n {vdd/2-0.4} 300.05n {vdd/2} 400n {vdd/2})
+* The extremes sit 18 mV a side beyond the largest input that the convert bench applies
+* (0.9 V differential, 0.45 V a side).
+.param swing = 0.468
+vsource src 0 pwl(0 {vdd/2-swing} 100n {vdd/2-swing} 100.05n {vdd/2+swing} 200n {vdd/2+swing}
++ 200.05n {vdd/2-swing} 300n {vdd/2-swing} 300.05n {vdd/2} 400n {vdd/2})
 rsource src vin 50
 
 * track 20 ns out of every 100 ns, 50 ps edges through a kit buffer
@@ -24,8 +27,8 @@ cw_top vout vss 20f
 
 .control
 tran 10p 400n
-let vlow = v(vdd)[0] / 2 - 0.4
-let vhigh = v(vdd)[0] / 2 + 0.4
+let vlow = v(vdd)[0] / 2 - 0.468
+let vhigh = v(vdd)[0] / 2 + 0.468
 let vmid = v(vdd)[0] / 2
 
 * settling at the end of each track, measured at the buffer input's falling edge
@@ -86,5 +89,18 @@ echo "ox_mctlup_v = $&ox_mctlup"
 echo "ox_mstart_v = $&ox_mstart"
 echo "ox_max_v = $&ox_max"
 echo "gate_peak_v = $&gate_peak"
+
+* largest drain-source voltage, for the kit's breakdown ratings
+let ds_sw = vecmax(abs(v(vin) - v(vout)))
+let ds_guard = vecmax(abs(v(xdut.gate) - v(xdut.guard)))
+let ds_goff = vecmax(abs(v(xdut.guard)))
+let ds_mp = vecmax(abs(v(xdut.gate) - v(xdut.top)))
+let ds_my = vecmax(abs(v(vdd) - v(xdut.top)))
+let ds_mxin = vecmax(abs(v(xdut.bottom) - v(vin)))
+let ds_max = max(max(max(ds_sw, ds_guard), max(ds_goff, ds_mp)), max(ds_my, ds_mxin))
+let well_peak = vecmax(v(xdut.top))
+echo "ds_guard_v = $&ds_guard"
+echo "ds_max_v = $&ds_max"
+echo "well_peak_v = $&well_peak"
 .endc
 .end

@@ -5,6 +5,8 @@ module grisa_sequencer_tb;
 
   localparam int HALF_PERIOD = 2500;
   localparam real LSB = 1.6 / 1024.0;
+  // the comparators' latch clear follows rst_amp through the analog top's buffers
+  localparam int CLEAR_DELAY = 150;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -39,11 +41,21 @@ module grisa_sequencer_tb;
   always @(posedge cmpc) ccmp <= coarse_top + coarse_offset > 0.0;
   always @(posedge cmpf) fcmp <= fine_top > 0.0;
 
+  // Both set-reset latches clear while rst_amp is high
+  always @(posedge rst_amp) begin
+    #CLEAR_DELAY;
+    if (rst_amp) begin
+      ccmp <= 1'b0;
+      fcmp <= 1'b0;
+    end
+  end
+
   // Bookkeeping
   int failures = 0;
   int falling_edges = 0;
   int last_valid_edge = -1;
   int valid_count = 0;
+  int coarse_clocks = 0;
   bit checking_x = 1'b0;
   bit reported_x = 1'b0;
 
@@ -53,6 +65,7 @@ module grisa_sequencer_tb;
   endtask
 
   always @(negedge clk) falling_edges++;
+  always @(posedge cmpc) coarse_clocks++;
 
   always @(posedge dvalid) begin
     if (last_valid_edge >= 0 && falling_edges - last_valid_edge != 20)
@@ -104,22 +117,22 @@ module grisa_sequencer_tb;
   endtask
 
   // Schedule of one conversion, from the falling edge that raises trk
-  task automatic check_schedule;
+  task automatic check_schedule(input bit test_conversion);
     int cycle;
     @(posedge trk);
     for (int edge_index = 0; edge_index < 20; edge_index++) begin
       cycle = edge_index;
       @(posedge clk);
       #1;
-      if (cmpc !== (cycle >= 3 && cycle <= 7)) fail($sformatf("cmpc %b in cycle %0d", cmpc, cycle));
+      if (cmpc !== (!test_conversion && cycle >= 3 && cycle <= 7)) fail($sformatf("cmpc %b in cycle %0d", cmpc, cycle));
       if (cmpf !== (cycle >= 11 && cycle <= 18)) fail($sformatf("cmpf %b in cycle %0d", cmpf, cycle));
       if (trk !== (cycle <= 2)) fail($sformatf("trk %b in cycle %0d", trk, cycle));
-      if (rst_amp !== (cycle <= 7 || cycle == 19)) fail($sformatf("rst_amp %b in cycle %0d", rst_amp, cycle));
+      if (rst_amp !== (cycle == 19)) fail($sformatf("rst_amp %b in cycle %0d", rst_amp, cycle));
       if (amp_go !== (cycle >= 9 && cycle <= 18)) fail($sformatf("amp_go %b in cycle %0d", amp_go, cycle));
       if (dvalid !== (cycle == 19)) fail($sformatf("dvalid %b in cycle %0d", dvalid, cycle));
       if (cycle == 19 && (|{cp, cn, fp, fn})) fail("DAC lines not cleared in cycle 19");
       if (cycle == 3 && (|{cp, cn})) fail("coarse DAC lines set before cycle 3");
-      if (cycle == 4 && (cp[0] ^ cn[0]) !== 1'b1) fail("b1 not applied in cycle 4");
+      if (!test_conversion && cycle == 4 && (cp[0] ^ cn[0]) !== 1'b1) fail("b1 not applied in cycle 4");
     end
   endtask
 
@@ -129,14 +142,40 @@ module grisa_sequencer_tb;
       fail({"outputs not in the reset state ", where});
   endtask
 
+  task automatic check_latches_clear(input string where);
+    if (ccmp !== 1'b0 || fcmp !== 1'b0) fail({"comparator latches not cleared ", where});
+  endtask
+
+  // One test conversion: its coarse lines, its residue and no coarse decision
+  task automatic check_test_conversion(input bit up, input logic [9:0] expected);
+    logic [9:0] code;
+    int clocks_before;
+    @(posedge trk);
+    clocks_before = coarse_clocks;
+    repeat (9) @(negedge clk);
+    #1;
+    if (up && (cp !== 5'b00001 || cn !== 5'b01110) || !up && (cp !== 5'b01110 || cn !== 5'b00001))
+      fail($sformatf("step %s lines cp %b cn %b", up ? "up" : "down", cp, cn));
+    if ((coarse_top - vin) * (up ? -1.0 : 1.0) < 0.0499 || (coarse_top - vin) * (up ? -1.0 : 1.0) > 0.0501)
+      fail($sformatf("step %s residue %0.4f V", up ? "up" : "down", coarse_top - vin));
+    wait_valid(code);
+    if (coarse_clocks != clocks_before) fail("coarse comparator clocked in a test conversion");
+    if (code !== expected) fail($sformatf("step %s word %0d, expected %0d", up ? "up" : "down", code, expected));
+  endtask
+
   logic [9:0] code;
-  logic [9:0] first_code;
   int valid_before;
   int release_edge;
+
+  // Test words for an input half an LSB above zero: the residue is -50 mV on the step up
+  // and +50 mV on the step down, so F is 96 and 160 at a gain of 4.
+  localparam logic [9:0] WORD_UP = 10'd256 + 10'd96;
+  localparam logic [9:0] WORD_DOWN = 10'd160;
 
   initial begin
     rst_n = 1'b0;
     #1 check_reset_state("with rst_n low");
+    #(CLEAR_DELAY) check_latches_clear("with rst_n low");
     reset_sequencer();
     checking_x = 1'b1;
 
@@ -145,7 +184,7 @@ module grisa_sequencer_tb;
     @(posedge trk);
     if (falling_edges - release_edge != 3)
       fail($sformatf("trk rose %0d falling edges after reset release", falling_edges - release_edge));
-    check_schedule();
+    check_schedule(1'b0);
 
     // Codes across the range
     check_code(0.0 + 0.5 * LSB);
@@ -155,6 +194,7 @@ module grisa_sequencer_tb;
     check_code((1023 - 512 + 0.5) * LSB);
     check_code((-512 + 0.5) * LSB);
     check_code((100 - 512 + 0.5) * LSB);
+    check_code((101 - 512 + 0.5) * LSB);
 
     // Redundancy covers a coarse offset
     coarse_offset = 0.03;
@@ -168,28 +208,39 @@ module grisa_sequencer_tb;
     check_code(0.9);
     check_code(-0.9);
 
-    // Test mode, input half an LSB above zero to stay off the fine transitions
+    // Test mode from reset: step up first, then alternate
     vin = 0.5 * LSB;
     test = 1'b1;
     reset_sequencer();
-    wait_valid(code);
-    if (code !== 10'd320) fail($sformatf("first test-mode code %0d, expected 320", code));
-    if (cp !== 5'b00000) fail("coarse lines still set in cycle 19");
-    wait_valid(code);
-    if (code !== 10'd192) fail($sformatf("second test-mode code %0d, expected 192", code));
-    wait_valid(code);
-    if (code !== 10'd320) fail($sformatf("third test-mode code %0d, expected 320", code));
-    $display("test mode codes 320, 192, 320 expected");
+    check_test_conversion(1'b1, WORD_UP);
+    check_test_conversion(1'b0, WORD_DOWN);
+    check_test_conversion(1'b1, WORD_UP);
+    check_test_conversion(1'b0, WORD_DOWN);
+    check_schedule(1'b1);
+    $display("test mode words %0d, %0d, %0d, %0d as expected", WORD_UP, WORD_DOWN, WORD_UP, WORD_DOWN);
 
-    // Test-mode coarse lines follow sum 9, then 7
-    test = 1'b1;
-    reset_sequencer();
-    repeat (14) @(negedge clk);
-    #1 if (cp !== 5'b01001 || cn !== 5'b10110) fail($sformatf("test-mode lines cp %b cn %b", cp, cn));
-    @(posedge dvalid);
-    repeat (12) @(negedge clk);
-    #1 if (cp !== 5'b01110 || cn !== 5'b10001) fail($sformatf("test-mode lines cp %b cn %b", cp, cn));
+    // test rising in the middle of a normal conversion leaves it normal, and the test
+    // conversions that follow start with a step up, although five came before
     test = 1'b0;
+    check_code(0.1234);
+    vin = 0.2345;
+    @(posedge dvalid);
+    @(posedge trk);
+    repeat (10) @(negedge clk);
+    #100 test = 1'b1;
+    wait_valid(code);
+    if (code !== 10'(ideal_code(0.2345))) fail($sformatf("conversion with test rising gave %0d", code));
+    vin = 0.5 * LSB;
+    check_test_conversion(1'b1, WORD_UP);
+
+    // test falling in the middle of a test conversion leaves it a test conversion
+    @(posedge trk);
+    repeat (12) @(negedge clk);
+    #100 test = 1'b0;
+    wait_valid(code);
+    if (code !== WORD_DOWN) fail($sformatf("test conversion with test falling gave %0d", code));
+    check_code(-0.4321);
+    check_schedule(1'b0);
 
     // en interruption drops the conversion
     vin = 0.1003;
@@ -200,8 +251,10 @@ module grisa_sequencer_tb;
     #100 en = 1'b0;
     repeat (2) @(posedge clk);
     #1 check_reset_state("with en low");
+    check_latches_clear("with en low");
     repeat (30) @(negedge clk);
     if (valid_count != valid_before) fail("dvalid while en was low");
+    if (rst_amp !== 1'b1) fail("rst_amp low while en is low");
     @(posedge clk);
     #700 en = 1'b1;
     last_valid_edge = -1;
@@ -216,11 +269,25 @@ module grisa_sequencer_tb;
     #1000 en = 1'b0;
     last_valid_edge = -1;
     #1 if (cmpc !== 1'b0 || cmpf !== 1'b0) fail("comparator clock high after en fell");
+    if (rst_amp !== 1'b1) fail("rst_amp did not rise with en falling");
     repeat (5) @(posedge clk);
     #1300 en = 1'b1;
     wait_valid(code);
     wait_valid(code);
     if (code !== 10'(ideal_code(0.1003))) fail($sformatf("code after a mid-phase en %0d", code));
+
+    // test mode through an en interruption starts again with a step up
+    test = 1'b1;
+    vin = 0.5 * LSB;
+    check_test_conversion(1'b1, WORD_UP);
+    @(posedge trk);
+    repeat (5) @(negedge clk);
+    #100 en = 1'b0;
+    last_valid_edge = -1;
+    repeat (4) @(posedge clk);
+    #700 en = 1'b1;
+    check_test_conversion(1'b1, WORD_UP);
+    test = 1'b0;
 
     if (failures == 0) begin
       $display("PASS grisa_sequencer_tb");
@@ -232,8 +299,8 @@ module grisa_sequencer_tb;
 
   // Watchdog by clock count
   initial begin
-    repeat (2000) @(posedge clk);
-    fail("watchdog: the test did not finish in 2000 cycles");
+    repeat (3000) @(posedge clk);
+    fail("watchdog: the test did not finish in 3000 cycles");
     $fatal(1);
   end
 

@@ -1,6 +1,6 @@
 # GRISA
 
-GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel on IHP SG13G2, built as a hard macro for the baseband of a software-defined radio receiver. It uses 1.2 V sg13_lv devices only and draws no static current. A bootstrapped switch samples the 1.6 V peak-to-peak differential input onto a 4-bit coarse SAR with one redundant decision. A complementary dynamic residue amplifier then integrates the residue onto an 8-bit fine SAR with a gain of 4, set by a current-starved delay line and trimmed through a 4-bit code. A gate-level sequencer on sg13g2_stdcell runs both steps from a 200 MHz clock and has a production test mode that reads the residue gain.
+GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel on IHP SG13G2, built as a hard macro for the baseband of a software-defined radio receiver. It uses 1.2 V sg13_lv devices only and draws no static current. A bootstrapped switch samples the 1.6 V peak-to-peak differential input onto a 4-bit coarse SAR with one redundant decision. A complementary dynamic residue amplifier then integrates the residue onto an 8-bit fine SAR with a gain of 4, set by a current-starved delay line and trimmed through a 4-bit code. The amplifier core, with its delay line and reset switches, is drawn by a gdstk script and every channel bench simulates its extracted netlist. A sequencer on sg13g2_stdcell runs both steps from a 200 MHz clock and has a production test mode that reads the residue gain.
 
 ```
                  vrefp vrefn vcm                               dly[3:0]
@@ -16,28 +16,14 @@ GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel on IHP SG13G2, built as a h
 
 ## Results
 
-The figures come from the whole `signoff run` made by `.ci/run` on a clean clone of commit 9eead51 (called the CI run below), on the schematic of every block. Rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons.
+The table is written by `doc/results.py` from the `spec/values.csv` files of a whole sign-off run. Rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons. The residue amplifier core is extracted from its layout in every row. The other blocks are schematics with junction areas and estimated wire loads.
 
-| Row | Limit | Typical | Slow | Fast | State |
-|---|---|---|---|---|---|
-| Main function, largest code error (`convert`) | 24 LSB | 4 | 6 | 1 | met |
-| Residue gain, untrimmed code 8 (`gain`) | 3.5 to 4.5 | 4.130 | 3.892 | 3.668 | met |
-| Residue gain after trim (`gain`) | 3.92 to 4.08 | 3.969 | 3.822 | 4.108 | open |
-| Linearity after trim (`linearity`) | 2 LSB | 2.16 | 3.47 | no straddle at 3\|4 | open |
-| Linearity, five mismatch samples at typical | 2 LSB | 3.16, 1.97, 3.60 and two with no straddle | | | open |
-| Test-mode gain reading error (`testmode`) | 3 % | 0.22 | 1.42 | 0.56 | met |
-| Third conversion after enable (`enable`) | 1 LSB | 0 | 0 | 0 | met |
-| First conversion after enable, stretch (`enable`) | 1 LSB | 4 | 1 | 3 | stretch, missed |
-| Residue amplifier noise, estimate from .noise (`noise`) | 200 uV rms | 93 | 85 | 113 | met |
-| Power at 10 MS/s (`power`) | 0.6 mW | 0.466 | | | met |
-| Powered-down current at 85 C (`sleep`) | 5 uA | | | 2.36 | met |
-| SNDR of the model, model agreement, logic bench, reset test, flow | | | | | not built, open |
-
-Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 and 1023 for inputs 0.1 V beyond full scale. The interrupted conversion of the `enable` bench gives no `dvalid` at any corner. The planted fault (a wrong net in the fine DAC, `tests/faults/`) fails the test-mode row. The transfer and the trim readings of the CI run are plotted in `doc/plots/`.
+<!-- results:begin -->
+<!-- results:end -->
 
 ## Getting started
 
-The machine needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Python 3 with pytest and the IHP SG13G2 PDK under `$PDK_ROOT`; `make plots`, which redraws the datasheet curves from a signoff run, also needs matplotlib. The project also needs `signoff`, the sign-off command of the project's tool set. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The machine needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Python 3 with pytest and gdstk (`requirements.txt`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots`, which redraws the datasheet curves from a signoff run, also needs matplotlib, and `make layout-plot` needs KLayout's Python module (`$PYTHON_EXE`). The project also needs `signoff`, the sign-off command of the project's tool set. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run one whole-channel conversion job at the typical corner (production trim, then 18 DC inputs), which prints the output codes:
 
@@ -45,7 +31,7 @@ Run one whole-channel conversion job at the typical corner (production trim, the
 make convert
 ```
 
-Run the tests, as CI does (the project's own tests, then the whole `signoff run`):
+Run the tests, as CI does (the project's own tests, then the whole `signoff run` of the drawn core, `signoff/residue_amp.toml`, and of the channel, `signoff/grisa.toml`):
 
 ```
 make test
@@ -56,7 +42,8 @@ make test
 | Folder | Content |
 |---|---|
 | `blocks/` | One SPICE subcircuit a file, the analog top `grisa_analog` and the top `grisa` |
-| `blocks/tb/` | Block testbenches used while designing, with their own configurations |
+| `blocks/tb/` | Block testbenches used while designing, with their own configurations, and the crossed-corner runs (`make crossed`, `make drift`) |
+| `layout/` | The gdstk script that draws the residue amplifier core (`make layout`) and its plot |
 | `rtl/`, `synth/` | Sequencer SystemVerilog, the d_cosim wrapper, the Yosys script and the netlist-to-SPICE writer |
 | `benches/` | The sign-off benches, plain ngspice decks, and the scripts they share |
 | `measure/` | Python that turns bench output into figures, tested in `tests/` |
