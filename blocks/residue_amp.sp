@@ -72,7 +72,7 @@ xpre1 a1 go vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18
 xsw1 x1 go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
 xrail1 a1 vdd x1 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
 xpdn1 x1 vss a1 a1 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
-xc1 a1 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM
+xc1 a1 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the 14 fF of drawn wiring on the node
 xc1_3a a1 t1_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
 xc1_3b a1 t1_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
 xt1_3 t1_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
@@ -87,7 +87,7 @@ xpre2 a2 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18
 xsw2 x2 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
 xrail2 a2 vdd x2 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
 xpdn2 x2 vss a2 a2 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
-xc2 a2 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM
+xc2 a2 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the 14 fF of drawn wiring on the node
 xc2_3a a2 t2_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
 xc2_3b a2 t2_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
 xt2_3 t2_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
@@ -102,7 +102,7 @@ xpre3 a3 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18
 xsw3 x3 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
 xrail3 a3 vdd x3 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
 xpdn3 x3 vss a3 a3 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
-xc3 a3 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM
+xc3 a3 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the 14 fF of drawn wiring on the node
 xc3_3a a3 t3_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
 xc3_3b a3 t3_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
 xt3_3 t3_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
@@ -117,7 +117,7 @@ xpre4 a4 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18
 xsw4 x4 b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
 xrail4 a4 vdd x4 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
 xpdn4 x4 vss a4 a4 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
-xc4 a4 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM
+xc4 a4 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the 14 fF of drawn wiring on the node
 xc4_3a a4 t4_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
 xc4_3b a4 t4_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
 xt4_3 t4_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units

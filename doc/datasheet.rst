@@ -1,14 +1,16 @@
 GRISA datasheet
 ===============
 
-GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel for IHP SG13G2 with 1.2 V sg13_lv devices. It converts a 1.6 V peak-to-peak differential input in 20 cycles of a 200 MHz clock, draws no bias current and can be duty-cycled between bursts with ``en``. This first cut is simulated from the schematic at the typical, slow and fast corners. No block is drawn yet.
+GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel for IHP SG13G2 with 1.2 V sg13_lv devices. It converts a 1.6 V peak-to-peak differential input in 20 cycles of a 200 MHz clock, draws no bias current and can be duty-cycled between bursts with ``en``. The residue amplifier core is drawn and extracted, and every channel figure below is simulated with that extracted core. The other blocks are schematics with junction areas and estimated wire loads.
 
 Operation
 ---------
 
-The input is sampled by two bootstrapped NMOS switches directly onto the top plates of the coarse DAC, 16 units of 62.5 fF a side. Each unit is split into an upper half, whose bottom plate rests at ``vrefp``, and a lower half at ``vrefn``, so the bottom plates average ``vcm`` and no switch has to pass ``vcm``. The coarse SAR makes five decisions with weights of 8, 4, 2, 1 and 1 units. A decision that finds ``topp`` above ``topn`` moves the upper half of the p side to ``vrefn`` and the lower half of the n side to ``vrefp``, which lowers the differential top-plate voltage by 50 mV a unit. The coarse sum C = 8 b1 + 4 b2 + 2 b3 + b4 + b5 then leaves a residue within half a unit of 100 mV, and the redundant last unit corrects a coarse error of up to about 75 mV.
+The input is sampled by two bootstrapped NMOS switches directly onto the top plates of the coarse DAC, 16 units of 62.5 fF a side. Each unit is split into an upper half, whose bottom plate rests at ``vrefp``, and a lower half at ``vrefn``, so the bottom plates average ``vcm`` and no switch has to pass ``vcm``. The coarse SAR makes five decisions with weights of 8, 4, 2, 1 and 1 units. A decision that finds ``topp`` above ``topn`` moves the upper half of the p side to ``vrefn`` and the lower half of the n side to ``vrefp``, which lowers the differential top-plate voltage by 50 mV a unit. The coarse sum C = 8 b1 + 4 b2 + 2 b3 + b4 + b5 then leaves a residue within half a unit of 100 mV, and the redundant last unit corrects a coarse error of up to about 75 mV. A 56 fF MIM capacitor from each coarse top plate to ground brings the coarse parasitic fraction up to the fine one.
 
-The residue amplifier integrates that residue onto the top plates of the fine DAC (128 units of 3.9 fF a side). An NMOS pair and a PMOS pair carry one current between two tail switches, and a common-mode pair in the NMOS tail keeps the output common mode near ``vcm``. The tails close when ``amp_go`` rises and open when the delay line's output rises, after t_amp. The gain is gm t_amp / C_L. The delay line is built from current-starved inverters whose starving devices match the pairs in length. Each stage starves through a series NMOS and PMOS joined at their sources, which loses drive at the slow corner as the pairs do, beside a small rail-gated NMOS that sets the mix. Its loads are cap_cmim, so t_amp follows the fine DAC's MIM corner. The 4-bit code ``dly`` adds binary-weighted MIM loads, and a larger code gives more gain.
+The residue amplifier integrates that residue onto the top plates of the fine DAC (128 units of 3.9 fF a side, each half-unit its own MIM capacitor). An NMOS pair and two PMOS half-pairs, each PMOS with its own tail, carry one current, and a common-mode pair with its gates on the pair drains sinks the NMOS side's current so that the drains stay near ``vcm``. The drains reach the fine DAC through switches that close only while the amplifier integrates. When ``amp_go`` rises the switches close first and the tails follow two gate delays later. When the delay line's output rises after t_amp, the tails open first and the switches two gate delays later, so the pairs never join the two fine top plates during the fine conversion. The gain is gm t_amp / C_L. While the switches are open, equalisers join the two drains and the two PMOS sources, and the sources are clamped to ``vcm`` from the end of amplification to the end of the conversion. In cycle 19 the outputs and drains are reset to ``vcm``. Everything then floats through tracking and the coarse decisions, so the pairs neither remember the last conversion nor load the sampling node with a nonlinear charge.
+
+The delay line has four current-starved falling stages. Each stage node discharges through a rail-gated NMOS and a PMOS whose gate is on ``vss`` and whose well is on the node, both 0.5 um long like the pairs. The PMOS sees ``vdd``/2 at the inverter threshold, as the PMOS pair does, and the NMOS keeps the slow corner inside the window. The stage loads are MIM capacitors, so t_amp follows the fine DAC's MIM corner. The 4-bit code ``dly`` adds binary-weighted MIM units, each its own instance, and a larger code gives more gain (about 1.3 % a code).
 
 The fine SAR resolves the amplified residue in eight decisions. The sequencer forms D = 64 C + F - 128, clipped to 0 to 1023, and pulses ``dvalid`` for one clock cycle. One output LSB is 1.5625 mV at the input.
 
@@ -32,7 +34,7 @@ Pins
      - Common-mode reference, ``vdda``/2
    * - ``vrefp``, ``vrefn``
      - in
-     - DAC references, ``vcm`` + 0.418 V and ``vcm`` - 0.418 V
+     - DAC references, ``vcm`` + 0.4456 V and ``vcm`` - 0.4456 V
    * - ``clk``
      - in
      - Conversion clock, 200 MHz for 10 MS/s
@@ -55,7 +57,12 @@ Pins
      - out
      - One clock pulse for each new code
 
-The references are 1.045 times the nominal 0.4 V because the top-plate parasitics attenuate the DAC steps but not the sampled input. In the ``testmode`` bench at typical (schematic) a coarse unit of 98.9 mV was probed with 1.03 times the nominal reference, which puts the coarse fraction near 4.1 %, so a 0.4 V reference would make the code reach 1023 about 30 mV before full scale.
+The references are 1.114 times the nominal 0.4 V because the top-plate parasitics attenuate the DAC steps but not the sampled input. Both DACs carry the same parasitic fraction, about 10.2 %, so one reference serves both. In the ``testmode`` bench at typical (extracted core) the coarse step between the two test codes was probed at 99.99 mV against the nominal 100 mV.
+
+Supply and references
+---------------------
+
+``vdda`` and ``vddd`` may lie anywhere from 1.08 V to 1.32 V, and the temperature from -20 C to 85 C. ``vcm`` must be ``vdda``/2, and ``vrefp`` and ``vrefn`` must sit 0.4456 V above and below it. The benches feed the references through 2 ohm with 1 nF of decoupling at the pins, and the clock and control pins through 50 ohm onto a 300 fF pad with 50 ps edges. The input is driven through 50 ohm a side.
 
 Timing
 ------
@@ -68,7 +75,7 @@ A cycle runs from one falling edge of ``clk`` to the next, and the sequencer mov
    * - Cycles
      - Step
    * - 0 to 2
-     - Track (15 ns). Residue amplifier outputs held at ``vcm``
+     - Track (15 ns)
    * - 3 to 7
      - Coarse decisions b1 to b5
    * - 8 to 10
@@ -76,9 +83,9 @@ A cycle runs from one falling edge of ``clk`` to the next, and the sequencer mov
    * - 11 to 18
      - Fine decisions. The output register loads at the end of cycle 18 and ``dvalid`` is high for cycle 19
    * - 19
-     - Both DACs and the amplifier reset
+     - Both DACs return to rest, the amplifier's outputs and drains are reset to ``vcm`` and both comparator latches are cleared
 
-After ``rst_n`` and ``en`` are both high, the first track phase starts at the third falling edge of ``clk``. A conversion that ``en`` interrupts gives no ``dvalid``. Tracking lasts three cycles, not four, because the slow corner needs up to 11 ns of amplification (residue_amp block testbench, schematic). The sampler settles a full-scale step to 12 bits in 2.3 ns at the slow corner (sampler block testbench, schematic).
+After ``rst_n`` and ``en`` are both high, the first track phase starts at the third falling edge of ``clk``. A conversion that ``en`` interrupts gives no ``dvalid``. While ``en`` is low the clock stops at the input NAND, the sequencer is held in reset and both comparator latches are held cleared, so the channel wakes from a defined state. ``test`` is taken at the start of each conversion. t_amp at code 15 is 9.59 ns at the slow corner (``delay_line_tb``, schematic), which leaves 2.9 ns of the window.
 
 Sizing
 ------
@@ -104,92 +111,250 @@ Every device that works with its gate or source near ``vdd``/2 is sized from the
      - 0.5 um
      - 0.19 V and 0.11 V
 
-The untrimmed gain predicted from the tables, as gm t_amp / C_L at code 8, is 4.92 at typical, 4.17 at slow and 4.62 at fast (sizing/gain_prediction.csv, from the tables of ``make sizing``). The prediction leaves out the output switches and the common-mode pair, which is why it reads above the simulated gain of 4.13, 3.89 and 3.67 (``gain`` bench in the clean-clone CI run of commit 9eead51, schematic). That spread over the corners is what the mixed starving devices were chosen for.
+The untrimmed gain at code 8 predicted from the tables and the delay table (``sizing/gain_prediction.csv``) reads about 30 % above the simulated gain, because it leaves out the part of the integration that happens while the tails turn on and off. It serves to rank starving mixes, not to set the gain.
 
 Test mode and trim
 ------------------
 
-With ``test`` high and the input shorted at ``vcm``, the sequencer skips the coarse decisions and sets the coarse sum to 9 and 7 in alternate conversions, 9 first. ``dout[7:0]`` carries the fine code, ``dout[8]`` is high for the sum-9 conversion (the step up) and ``dout[9]`` is low. The amplifier then sees residues of -100 mV and +100 mV. The gain reading is
+With ``test`` high and the input shorted at ``vcm``, the sequencer skips the coarse decisions and steps b1 to b4 between 1000 and 0111 in alternate conversions, the step up first, with both halves of the redundant unit b5 at rest. The two test codes are one coarse LSB apart and sit half an LSB each side of the shorted input, so the amplifier sees residues of -50 mV (step up) and +50 mV (step down), the same range as in a conversion. ``dout[7:0]`` carries the fine code, ``dout[8]`` is high for the step up and ``dout[9]`` is low. The gain reading and the fine comparator offset are
 
-   G = (F_down - F_up) / 32
+   G = (F_down - F_up) / 16
 
-and the fine comparator offset is (F_up + F_down)/2 - 128 fine LSBs. One reading resolves 0.8 %.
+   offset = (F_up + F_down)/2 - 128 fine LSBs
 
-The trim rule takes a reading at codes 6, 7, 8, 9 and 10, fits a straight line through the five readings and keeps the code nearest to the target 4 x 0.993 = 3.972. The factor 0.993 is the designed ratio of the chord gain over +-100 mV to the chord gain over +-50 mV at code 8, from the residue amplifier's block testbench at the typical corner (schematic). Every bench that needs trim finds its code by this rule in the same run.
+For example, F_up = 96 and F_down = 159 read G = 3.9375. One reading resolves 1.6 %. Because both DACs carry the same parasitic fraction, the reading is the residue gain itself and the target is 4.
 
-Performance
------------
+Production trim, as every bench that needs trim runs it:
 
-All figures are from the schematic, in the clean-clone CI run of commit 9eead51 (``signoff run signoff/grisa.toml``), at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C) with the matching passive corners.
+1. Set ``dly`` to 8 and read G8 from one step-up and step-down pair.
+2. Predict the code that gives 4 as 8 + (4/G8 - 1)/0.012, rounded, and read one pair at each of five codes centred on it (shifted to stay within 0 to 15, reusing the reading at code 8 if it is among them).
+3. Fit a straight line through the five readings and keep the code nearest to 4.
+
+This takes 10 or 12 conversions. The trim holds for the supply and temperature at which it was made. The drift at a fixed code is given below, and the test mode must be run again whenever the supply moves by more than about 2 % (24 mV at 1.2 V) or the temperature by more than about 20 C from the trim point, because about 1 % of the 2 % window is left after trim and the gain moves by about 0.5 % for each 1 % of supply and by about 1 % for each 20 C.
+
+Drift at a fixed code
+---------------------
+
+The delay line follows the pairs across process corners but not across supply, because only its starving PMOS shares the pairs' dependence on ``vdd``/2, and more of that PMOS would leave the slow corner outside the amplification window. The gain at code 8, relative to its value at 1.2 V and 27 C on the same process, is (``make drift``, ``blocks/tb/drift_results.txt``, schematic of the core before it was drawn):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Process
+     - 1.08 V
+     - 1.32 V
+     - -20 C
+     - 85 C
+   * - tt
+     - -5.31 %
+     - +4.46 %
+     - +2.56 %
+     - -2.59 %
+   * - ss
+     - -6.74 %
+     - +5.45 %
+     - +1.95 %
+     - -1.91 %
+   * - ff
+     - -4.32 %
+     - +3.59 %
+     - +3.29 %
+     - -3.85 %
+
+The crossed corners were run once with the extracted core at the code found at typical (code 7, ``make crossed``, ``blocks/tb/crossed_results.txt``). The gain left the 2 % window at every supply crossing (-5.81 % at tt 1.08 V 85 C, +6.92 % at tt 1.32 V -20 C, -2.66 % at ff 1.08 V -20 C, +2.56 % at ss 1.32 V 85 C) and stayed within it at the two MIM corners (-0.46 % with ``wcs``, +0.39 % with ``bcs``). Every other block testbench ran at every crossing, except that the fine DAC testbench found no operating point at tt 1.32 V -20 C. The fine comparator's noise estimate reached 446 uV at tt 1.08 V 85 C and 481 uV at ss 1.32 V 85 C, above its 400 uV budget. These misses stand in ``signoff/pending``.
+
+Device ratings
+--------------
+
+The bootstrapped sampler drives its switch gate above the supply. At the fast corner with inputs 0.468 V a side from ``vcm`` (``sampler_tb``, schematic) the largest gate-oxide voltage on any device is 1.42 V, within the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows for the thin oxide. The largest drain-source voltage is 1.68 V on the guard device while it is off, below the 2.0 V minimum drain breakdown of the same sections, and the floating n-wells reach 2.30 V against a 12 V well junction breakdown.
+
+Performance
+-----------
+
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, ``wcs`` passives) and fast (ff, 1.32 V, 85 C, ``bcs`` passives). The table is written by ``doc/results.py``.
+
+.. results:begin
+.. Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit 6013b54; do not edit by hand.
+
+Figures from the clean-clone CI run of commit 6013b54.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
      - Limit
      - Typical
      - Slow
      - Fast
-   * - Largest code error, 16 DC inputs after trim
-     - 24 LSB
-     - 4
-     - 6
-     - 1
-   * - Residue gain at code 8, probed over +-50 mV
+     - Netlist
+     - State
+   * - Residue gain of the drawn and extracted residue_amp core alone at delay code 8, a +-50 mV step from the coarse DAC's capacitance, loaded by the fine DAC and comparator
      - 3.5 to 4.5
-     - 4.130
-     - 3.892
-     - 3.668
-   * - Residue gain after trim
+     - 4.111
+     - 3.904
+     - 3.917
+     - extracted
+     - met
+   * - Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors
+     - at most 24 LSB
+     - 1
+     - -
+     - -
+     - schematic, core extracted
+     - met
+   * - Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors
+     - at most 24 LSB
+     - 1
+     - 4
+     - 3
+     - schematic, core extracted
+     - met
+   * - Residue gain at the untrimmed delay code 8, extracted core
+     - 3.5 to 4.5
+     - 4.033
+     - 3.83
+     - 3.854
+     - schematic, core extracted
+     - met
+   * - Residue gain after trim (within 2 % of 4), extracted core
      - 3.92 to 4.08
-     - 3.969
-     - 3.822 (missed)
-     - 4.108 (missed)
-   * - Linearity at eight inputs straddling four transitions, after trim
-     - 2 LSB
-     - 2.16 (missed)
-     - 3.47 (missed)
-     - pair at 3|4 does not straddle
-   * - Test-mode gain reading against the probed gain
-     - 3 %
-     - 0.22
-     - 1.42
-     - 0.56
-   * - Third conversion after ``en`` rises, from the settled code
-     - 1 LSB
+     - 3.958
+     - 4.014
+     - 3.964
+     - schematic, core extracted
+     - met
+   * - Eight DC inputs straddling coarse transitions, largest distance from their best-fit line, after trim, extracted core
+     - at most 2 LSB
+     - 0.569
+     - 0.6778
+     - 0.5252
+     - schematic, core extracted
+     - met
+   * - The linearity row in five fixed-seed mismatch samples at the typical corner
+     - at most 2 LSB
+     - 0.508, 0.213, 0.83, 0.213, 0.549 (5 samples)
+     - -
+     - -
+     - schematic, core extracted
+     - met
+   * - Test-mode gain reading against the directly measured residue gain, transistors
+     - at most 3 %
+     - 0.5608
+     - 0.9409
+     - 1.466
+     - schematic, core extracted
+     - met
+   * - Third conversion after enable rises, distance from the settled code, transistors
+     - at most 1 LSB
      - 0
      - 0
      - 0
-   * - Residue amplifier input noise, estimate from .noise
-     - 200 uV rms
-     - 93
-     - 85
-     - 113
-   * - Power at 10 MS/s, sequencer included
-     - 0.6 mW
-     - 0.466
-     -
-     -
-   * - Current with ``en`` low and the clock running, 85 C
-     - 5 uA
-     -
-     -
-     - 2.36
+     - schematic, core extracted
+     - met
+   * - First conversion after enable rises, distance from the settled code, transistors
+     - at most 1 LSB
+     - 0
+     - 0
+     - 0
+     - schematic, core extracted
+     - stretch, met
+   * - Residue amplifier input-referred noise, an estimate from .noise, extracted core
+     - at most 200 uV rms
+     - 90.91
+     - 83.16
+     - 116.7
+     - schematic, core extracted
+     - met
+   * - SNDR of the real-number model at a near-Nyquist input, after trim
+     - at least 56 dB
+     - -
+     - -
+     - -
+     - -
+     - not run, pending
+   * - SNDR of the real-number model at a near-Nyquist input, after trim
+     - at least 59 dB
+     - -
+     - -
+     - -
+     - -
+     - not run
+   * - Residue gain of the model against the transistor channel
+     - at most 3 %
+     - -
+     - -
+     - -
+     - -
+     - not run, pending
+   * - Power at 10 MS/s from every supply and reference, sequencer included, transistors
+     - at most 0.6 mW
+     - 0.4716
+     - -
+     - -
+     - schematic, core extracted
+     - met
+   * - Current from every supply and reference with enable low and the clock running, transistors
+     - at most 5 uA
+     - -
+     - -
+     - 2.486
+     - schematic, core extracted
+     - met
+   * - Failed checks of the self-checking sequencer bench around the model
+     - at most 0
+     - -
+     - -
+     - -
+     - -
+     - not run, pending
+   * - Outputs still unknown after reset in Icarus
+     - at most 0
+     - -
+     - -
+     - -
+     - -
+     - not run, pending
+   * - Worst setup slack of the routed sequencer, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - -
+     - -
+     - -
+     - -
+     - not run, pending
+   * - Worst hold slack of the routed sequencer, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - -
+     - -
+     - -
+     - -
+     - not run, pending
+   * - Detailed-route violations of the sequencer
+     - at most 0
+     - -
+     - -
+     - -
+     - -
+     - not run, pending
+.. results:end
 
 .. image:: plots/transfer.png
 
 .. image:: plots/trim.png
 
-The first conversion after ``en`` rises is within 4 LSB of the settled code, and the third is exact at every corner. The noise estimate integrates the input-referred density of the amplifier, frozen while it integrates, over 1/(2 t_amp), and adds the fine DAC's reset kT/C referred to the input.
+The noise estimate integrates the input-referred density of the amplifier, frozen while it integrates, over 1/(2 t_amp), and adds each side's fine DAC reset kT/C referred to the input.
 
-Known limitations of this cut
------------------------------
+Layout
+------
 
-- The trimmed gain misses the 2 % window at slow and fast. The amplifier's chord gain over +-100 mV is 3.8 % above its chord over +-50 mV at slow and 1.7 % below it at fast, so a reading taken in test mode does not stand for the gain that conversions see. The test-mode reading also falls from code 6 to code 7 at typical and fast.
-- Linearity misses its row, and a decision at the 3|4 transition repeats only to a few millivolts from one conversion to the next.
-- The top-plate parasitic fractions are about 4.1 % (coarse) and 3.6 % (fine), above the 3 % budget, and they differ by 0.5 %. The references are raised to compensate for the coarse one.
-- The fine comparator's noise estimate is 403 uV at typical and 525 uV at fast against a 400 uV budget, and the sampler's main switch sees up to 1.27 V across its oxide for under a nanosecond at the slow corner (block testbenches, schematic).
-- The comparators' set-reset latches have no defined power-up state. In simulation they stay metastable until first clocked, which is why the ``sleep`` bench runs one conversion before ``en`` falls.
-- The gate-level sequencer alone draws about 400 uW at typical (its own gate-level testbench, one conversion), above the 300 uW that the power budget gives it. The whole channel still meets its 0.6 mW row at 0.466 mW.
-- The capacitors of each fine DAC weight are one instance with a multiplier, so in mismatch runs they share one draw, which overstates the weight errors.
-- The real-number model, its SNDR and the drawn residue amplifier core are not built yet. Everything open stands in ``signoff/pending``.
+The residue amplifier core, with its delay line and reset switches, is drawn by ``layout/residue_amp.py`` (``make layout``), a gdstk script with its own small drawing functions. The NMOS pair and the common-mode pair are common-centroid with dummies, and the PMOS half-pairs sit in three islands with dummies, because their sources are separate. The two sides are mirrored and each pair of twin tracks has the same span. The core is 4080 um2 and extracts to 438 fF of wiring. The outputs carry 23.2 and 24.9 fF, the drains 30.1 and 31.9 fF, and each delay-line node 13 to 14 fF (``signoff run signoff/residue_amp.toml``, extracted).
+
+.. image:: plots/layout.png
+
+Known limitations
+-----------------
+
+- The gain at a fixed delay code drifts by about 5 % for a 10 % change of supply, so the test mode must be run again after a supply change (see Drift at a fixed code).
+- The amplifier's chord gain over +-75 mV differs from its chord over +-25 mV by -1.65, -1.20 and +1.50 % (typical, slow, fast, ``residue_amp_tb``, schematic), against the 1 % that the plan asks for. The tails open about 200 ps before the drain switches, and the charge integrated in that gap compresses.
+- Both DACs carry about 10 % of top-plate parasitics, against a 3 % budget. The fractions are equal, so the trim and the code arithmetic hold, but the references are 11 % above nominal.
+- The fine comparator's noise estimate exceeds its 400 uV budget at the hot crossed corners.
+- The real-number model, its SNDR and the sequencer's flow are not built yet. Everything open stands in ``signoff/pending``.

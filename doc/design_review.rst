@@ -130,7 +130,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
    * - D9
      - The whole CI run took 57 minutes on 8 cores.
      - serious
-     - Trapezoidal integration at ``reltol=1e-3`` with ``vntol=1e-5`` (25 % fewer Newton iterations than gear at ``reltol=5e-4`` on the same 440 ns, codes unchanged and amplifier outputs within 0.4 mV), twelve trim conversions at most, eight search conversions in ``linearity`` and a shorter ``power`` run.
+     - Trapezoidal integration at ``reltol=1e-3`` with ``vntol=1e-5`` (25 % fewer Newton iterations than gear at ``reltol=5e-4`` on the same 440 ns, codes unchanged and amplifier outputs within 0.4 mV), twelve trim conversions at most and eight search conversions in ``linearity``. The gate-level ``power`` run still took 35.2 minutes and the whole CI run 64.8 minutes, which stand in ``signoff/pending``.
      - README run-time table.
    * - D10
      - The noise estimate took the fine DAC's reset kT/C on 1 pF differential instead of 0.5 pF a side.

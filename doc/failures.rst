@@ -36,13 +36,13 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
      - ``reltol=5e-4``, which completed the same run with a largest code error of 6 LSB and costs about 1.3 times the CPU time of ``reltol=1e-3``.
    * - The ``linearity`` pair at the 3|4 transition did not straddle it at the fast corner and in two of five mismatch samples (first whole signoff run).
      - The lower input of the final pair had given a coarse sum of 3 during the bisection, but gave 4 when it was converted again at the end. Decisions at the transition depend on the conversions before by a few millivolts.
-     - Not fixed. The run fails, as it must when a pair does not straddle, and the row stands in ``signoff/pending``. The memory between conversions is the next thing to find.
+     - The memory was the amplifier's floating drains and sources (design review D3). With the cycle-19 reset, the equalisers and the source clamp, one residue after a +100 and a -100 mV residue differs by 0.02 LSB at most, and the pairs straddle in the runs since (``linearity``, see the README's results).
    * - The test-mode reading falls from code 6 to code 7 at typical and fast, and barely moves with the code at slow (``gain`` bench trim readings, clean-clone CI run, doc/plots/trim.png).
      - Not found yet. The step from 6 to 7 adds only the smallest trim capacitor, so the trim switch's own capacitance or the reading's 0.8 % resolution are the first suspects.
-     - Not fixed. The fitted line still gives a code within the trimmed-gain window at typical, but not at slow and fast, which stand in ``signoff/pending``.
+     - Two causes were found later. The test mode then read at +-100 mV, where the slow corner saturates (design review D1), and the delay line's unselected trim capacitors start with their bottom nodes at 0 V, so the first conversion after reset, or after a trim bit switches off, runs 0.6 to 3.2 % long. The half-unit test mode removed the first. The second still moves the first reading after reset by one count at the fast corner and stands in ``signoff/pending``.
    * - One 10 mV residue came out 1.9 LSB apart after a +100 mV and after a -100 mV residue (``residue_amp_tb``, schematic, typical).
      - With the reset moved to cycle 19 alone, the pair drains floated apart through tracking and kept a charge that depended on the last input.
-     - An equaliser joins the two drains while the drain switches are open. After the PMOS sources were split, each source followed its own gate and left 0.7 to 0.9 LSB, so a second equaliser joins the sources. At slow the output reset left about 1 mV (0.18 LSB), which a 4 um output equaliser and wider switches to ``vcm`` removed. The memory is now 0.019, 0.010 and 0.020 LSB.
+     - An equaliser joins the two drains while the drain switches are open. After the PMOS sources were split, each source followed its own gate and left 0.7 to 0.9 LSB, so a second equaliser joins the sources. At slow the output reset left about 1 mV (0.18 LSB), which a 12 um output equaliser and wider switches to ``vcm`` removed. The memory is now 0.019, 0.010 and 0.020 LSB.
    * - The chord gain over +-75 mV was 4 % below the chord over +-25 mV (``residue_amp_tb``, schematic, typical).
      - The common-mode pair's gates sat on the outputs and its sources jumped when the tails opened.
      - Its gates moved to the pair drains and its sources to ``vss``. What remains (-1.65, -1.20 and +1.50 %) comes from the stop order: the tails open before the drain switches, and the charge added in those 100 ps compresses. A run with an ideal switch opened at ``done`` before the tails gave -0.03 %. The plan keeps the tails first (D16), so this stands in ``signoff/pending``.
@@ -66,4 +66,4 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
      - A 56 fF cap_cmim from each coarse top plate to ``vss`` makes the two fractions equal (10.2 % each, from the probed coarse step and the fine DAC's steps in the same run), and the references rise to 1.114 times 0.4 V to keep full scale. The reading is then 0.56 % from the probed gain at typical, within its 1.6 % resolution.
    * - One linearity mismatch sample stopped with "Timestep too small" at 1.92 us under gear integration at ``reltol=1e-3`` (``linearity`` sample 2, schematic).
      - The tolerance leaves too little margin for the PSP devices at some decision edges, as the first cut found at the slow corner.
-     - See the run-time section of the README for the settings kept.
+     - Trapezoidal integration at the same ``reltol=1e-3``, which completed the same sample with the same codes as trapezoidal integration at ``reltol=5e-4`` and took 18 minutes against 22.

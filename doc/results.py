@@ -17,7 +17,9 @@ from pathlib import Path
 CORNERS = ["typical", "slow", "fast"]
 LIMITS = [Path("signoff/residue_amp.limits.toml"), Path("signoff/grisa.limits.toml")]
 PENDING = Path("signoff/pending")
-SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "schematic"}
+# signoff marks a row "schematic" when any block in it is simulated from its schematic. In the
+# channel configuration every block but the residue amplifier core, which has its layout key, is.
+SOURCES = {"schematic": "schematic, core extracted", "layout": "extracted", "configured": "schematic"}
 
 
 def read_values(paths):

@@ -36,7 +36,7 @@ def transfer():
     codes.legend(fontsize=7)
     errors.set_ylabel("error (LSB)")
     errors.set_xlabel("differential input (V)")
-    figure.suptitle("convert bench, schematic, after trim", fontsize=9)
+    figure.suptitle("convert bench, extracted amplifier core, after trim", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "transfer.png", dpi=90)
 
@@ -45,14 +45,14 @@ def trim():
     figure, axis = plt.subplots(figsize=(5, 3))
     for corner in CORNERS:
         path = RUNS / "gain" / corner / "trim.txt"
-        rows = read_rows(path, 3)
+        rows = sorted(read_rows(path, 3), key=lambda row: row[0])
         axis.plot([row[0] for row in rows], [reading(int(row[1]), int(row[2])) for row in rows], "o-", label=corner)
-        (_, target), = read_rows(path.with_name("trim_choice.txt"), 2)
+        (_, target, _), = read_rows(path.with_name("trim_choice.txt"), 3)
         axis.axhline(target, color="grey", linewidth=0.8)
     axis.set_xlabel("delay code dly")
     axis.set_ylabel("test-mode gain reading")
     axis.legend(fontsize=7)
-    figure.suptitle("gain bench, schematic: trim readings", fontsize=9)
+    figure.suptitle("gain bench, extracted amplifier core: trim readings", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "trim.png", dpi=90)
 
