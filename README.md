@@ -98,4 +98,4 @@ The table gives each run's elapsed time in the CI run, where up to eight runs sh
 | `sleep` | 70 ns with `en` low, gate-level | 1.4, fast only |
 | `core_gain` (`signoff/residue_amp.toml`) | 2 amplifications of the extracted core | under 1 at each corner |
 
-The whole CI run took 64.8 minutes of wall time (315 minutes of CPU) on 8 cores, against the 30 minutes aimed at, and stands in `signoff/pending`. It ended SIGNOFF FAIL on one item alone: the regenerated patch of the planted fine-DAC fault had lost its first lines, which say that it is a deliberate test bug, so the fault check could not run. The lines were put back and the fault check was run again on its own (`signoff run signoff/grisa.toml --only faults`). Eight `linearity` runs of about 20 minutes and three `convert` runs of about 22 fill the cores first. In the CI run the gate-level `power` run started after them, although it is listed first among the benches, and it ran alone for most of its 35.2 minutes. It simulates about 2,400 PSP devices of the sequencer at every Newton iteration of the analog channel. The power figure includes the sequencer with a wire load on every net from the kit's wire-load table and its clock split over five buffers. It still leaves out the routed clock tree and extracted wiring of the sequencer, the power of the clock and pin sources, the other corners and a moving input.
+The whole CI run took 64.8 minutes of wall time (315 minutes of CPU) on 8 cores, against the 30 minutes aimed at, and stands in `signoff/pending`. It ended SIGNOFF FAIL on one item alone: the regenerated patch of the planted fine-DAC fault had lost its first lines, which say that it is a deliberate test bug, so the fault check could not run. The lines were put back, and a clone with the patch applied was run through `signoff sim signoff/grisa.toml testmode --corner typical`, where the reading error is 99.6 % against 3 %. The whole fault check at every corner was not run again in this session. Eight `linearity` runs of about 20 minutes and three `convert` runs of about 22 fill the cores first. In the CI run the gate-level `power` run started after them, although it is listed first among the benches, and it ran alone for most of its 35.2 minutes. It simulates about 2,400 PSP devices of the sequencer at every Newton iteration of the analog channel. The power figure includes the sequencer with a wire load on every net from the kit's wire-load table and its clock split over five buffers. It still leaves out the routed clock tree and extracted wiring of the sequencer, the power of the clock and pin sources, the other corners and a moving input.
