@@ -10,7 +10,7 @@ The input is sampled by two bootstrapped NMOS switches directly onto the top pla
 
 The residue amplifier integrates that residue onto the top plates of the fine DAC (128 units of 3.9 fF a side, each half-unit its own MIM capacitor). An NMOS pair and two PMOS half-pairs, each PMOS with its own tail, carry one current, and a common-mode pair with its gates on the pair drains sinks the NMOS side's current so that the drains stay near ``vcm``. The drains reach the fine DAC through switches that close only while the amplifier integrates. When ``amp_go`` rises the switches close first and the tails follow two gate delays later. When the delay line's output rises after t_amp, the tails open first and the switches two gate delays later, so the pairs never join the two fine top plates during the fine conversion. The gain is gm t_amp / C_L. While the switches are open, equalisers join the two drains and the two PMOS sources, and the sources are clamped to ``vcm`` from the end of amplification to the end of the conversion. In cycle 19 the outputs and drains are reset to ``vcm``. Everything then floats through tracking and the coarse decisions, so the pairs neither remember the last conversion nor load the sampling node with a nonlinear charge.
 
-The delay line has four current-starved falling stages. Each stage node discharges through a rail-gated NMOS and a PMOS whose gate is on ``vss`` and whose well is on the node, both 0.5 um long like the pairs. The PMOS sees ``vdd``/2 at the inverter threshold, as the PMOS pair does, and the NMOS keeps the slow corner inside the window. The stage loads are MIM capacitors, so t_amp follows the fine DAC's MIM corner. The 4-bit code ``dly`` adds binary-weighted MIM units, each its own instance, and a larger code gives more gain (about 1.3 % a code).
+The delay line has four current-starved falling stages. Each stage node discharges through a rail-gated NMOS and a PMOS whose gate is on ``vss`` and whose well is on the node, both 0.5 um long like the pairs. The PMOS sees ``vdd``/2 at the inverter threshold, as the PMOS pair does, and the NMOS keeps the slow corner inside the window. The stage loads are MIM capacitors, so t_amp follows the fine DAC's MIM corner. The 4-bit code ``dly`` adds binary-weighted MIM units, each its own instance, and a larger code gives more gain (about 1.3 % a code, ``residue_amp_gain_tb`` at the three corners, schematic).
 
 The fine SAR resolves the amplified residue in eight decisions. The sequencer forms D = 64 C + F - 128, clipped to 0 to 1023, and pulses ``dvalid`` for one clock cycle. One output LSB is 1.5625 mV at the input.
 
@@ -57,7 +57,7 @@ Pins
      - out
      - One clock pulse for each new code
 
-The references are 1.114 times the nominal 0.4 V because the top-plate parasitics attenuate the DAC steps but not the sampled input. Both DACs carry the same parasitic fraction, about 10.2 %, so one reference serves both. In the ``testmode`` bench at typical (extracted core) the coarse step between the two test codes was probed at 99.99 mV against the nominal 100 mV.
+The references are 1.114 times the nominal 0.4 V because the top-plate parasitics attenuate the DAC steps but not the sampled input. Both DACs carry the same parasitic fraction, about 10.2 %, so one reference serves both. In the ``testmode`` bench at typical of the clean-clone CI run of commit 6013b54 (extracted core) the coarse step between the two test codes was probed at 99.99 mV against the nominal 100 mV.
 
 Supply and references
 ---------------------
@@ -166,7 +166,7 @@ The crossed corners were run once with the extracted core at the code found at t
 Device ratings
 --------------
 
-The bootstrapped sampler drives its switch gate above the supply. At the fast corner with inputs 0.468 V a side from ``vcm`` (``sampler_tb``, schematic) the largest gate-oxide voltage on any device is 1.42 V, within the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows for the thin oxide. The largest drain-source voltage is 1.68 V on the guard device while it is off, below the 2.0 V minimum drain breakdown of the same sections, and the floating n-wells reach 2.30 V against a 12 V well junction breakdown.
+The bootstrapped sampler drives its switch gate above the supply. At the fast corner with inputs 0.468 V a side from ``vcm`` (``sampler_tb`` run at fast while designing, schematic) the largest gate-oxide voltage on any device is 1.42 V, within the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows for the thin oxide. The largest drain-source voltage is 1.68 V on the guard device while it is off, below the 2.0 V minimum drain breakdown of the same sections, and the floating n-wells reach 2.30 V against a 12 V well junction breakdown.
 
 Performance
 -----------
@@ -346,7 +346,7 @@ The noise estimate integrates the input-referred density of the amplifier, froze
 Layout
 ------
 
-The residue amplifier core, with its delay line and reset switches, is drawn by ``layout/residue_amp.py`` (``make layout``), a gdstk script with its own small drawing functions. The NMOS pair and the common-mode pair are common-centroid with dummies, and the PMOS half-pairs sit in three islands with dummies, because their sources are separate. The two sides are mirrored and each pair of twin tracks has the same span. The core is 4080 um2 and extracts to 438 fF of wiring. The outputs carry 23.2 and 24.9 fF, the drains 30.1 and 31.9 fF, and each delay-line node 13 to 14 fF (``signoff run signoff/residue_amp.toml``, extracted).
+The residue amplifier core, with its delay line and reset switches, is drawn by ``layout/residue_amp.py`` (``make layout``), a gdstk script with its own small drawing functions. The NMOS pair and the common-mode pair are common-centroid with dummies, and the PMOS half-pairs sit in three islands with dummies, because their sources are separate. The two sides are mirrored and each pair of twin tracks has the same span. The core is 4080 um2 and extracts to 438 fF of wiring. The outputs carry 23.2 and 24.9 fF, the drains 30.1 and 31.9 fF, and each delay-line node 13 to 14 fF (pex of ``signoff run signoff/residue_amp.toml`` on the layout of commit 6013b54, extracted; the clean-clone CI run gives the same area).
 
 .. image:: plots/layout.png
 

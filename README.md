@@ -82,7 +82,7 @@ make test
 
 ## Run time
 
-The benches use trapezoidal integration at `reltol=1e-3` with `vntol=1e-5` and `abstol=1e-10`. On a 440 ns test-mode deck this took 25 % fewer Newton iterations than gear integration at `reltol=5e-4`, with the same codes and amplifier outputs within 0.4 mV, and it completed a mismatch sample that stopped with "Timestep too small" under gear integration at `reltol=1e-3` (`doc/failures.rst`). About 88 % of the CPU time is spent evaluating the PSP devices, so a conversion costs 24 s of CPU on a quiet machine and 40 s or more when eight runs share the eight cores.
+The benches use trapezoidal integration at `reltol=1e-3` with `vntol=1e-5` and `abstol=1e-10`. On the 440 ns test-mode deck at typical, run alone with each setting while designing, this took 25 % fewer Newton iterations than gear integration at `reltol=5e-4`, with the same codes and amplifier outputs within 0.4 mV, and it completed a mismatch sample that stopped with "Timestep too small" under gear integration at `reltol=1e-3` (`doc/failures.rst`). About 88 % of the CPU time is spent evaluating the PSP devices, so a conversion cost 24 s of CPU on a quiet machine (design runs of `gain` and `testmode` at typical) and about 40 s when eight runs shared the eight cores (CI run).
 
 The table gives each run's elapsed time in the CI run, where up to eight runs shared eight cores.
 
