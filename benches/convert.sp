@@ -11,7 +11,7 @@ GRISA convert: 16 DC inputs over full scale and two beyond it, after trim
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 save v(dvalid) v(inp_s) v(inn_s)
 let t_step = 0.5n
-let run_stop = t_first + 31*t_conv
+let run_stop = t_first + 26*t_conv
 source benches/common/trim.ctl
 
 * input codes

@@ -4,8 +4,8 @@ GRISA gain: residue gain probed at code 8 and at the code that the production tr
 .include benches/common/channel.sp
 
 * Test mode throughout, input shorted at vcm, so every pair puts -50 mV and +50 mV
-* on the amplifier. The trim takes 10 or 12 conversions, then one pair runs at the
-* chosen code and one at the first trim code.
+* on the amplifier. The trim takes 7 conversions, then one pair runs at the chosen
+* code and one at the first trim code.
 .param test_start = 1
 
 .control
@@ -14,7 +14,7 @@ save v(dvalid) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cp4) v(vcm
 save v(xdut.xanalog.topp) v(xdut.xanalog.topn) v(xdut.xanalog.ftopp) v(xdut.xanalog.ftopn)
 save v(inp_s) v(inn_s)
 let t_step = 0.5n
-let run_stop = t_first + 16*t_conv
+let run_stop = t_first + 12*t_conv
 source benches/common/trim.ctl
 
 * pair at the chosen code, then a pair at the first trim code

@@ -124,13 +124,13 @@ With ``test`` high and the input shorted at ``vcm``, the sequencer skips the coa
 
 For example, F_up = 96 and F_down = 159 read G = 3.9375. One reading resolves 1.6 %. Because both DACs carry the same parasitic fraction, the reading is the residue gain itself and the target is 4.
 
-Production trim, as every bench that needs trim runs it:
+Production trim, as every bench that needs trim runs it (``benches/common/trim.ctl``, re-derived from its log by ``measure/trim.py``):
 
-1. Set ``dly`` to 8 and read G8 from one step-up and step-down pair.
-2. Predict the code that gives 4 as 8 + (4/G8 - 1)/0.012, rounded, and read one pair at each of five codes centred on it (shifted to stay within 0 to 15, reusing the reading at code 8 if it is among them).
-3. Fit a straight line through the five readings and keep the code nearest to 4.
+1. Set ``dly`` to 8 and read G8 from the first step-up and step-down pair after reset.
+2. Predict the code that gives 4 as 8 + (4/G8 - 1)/0.012, rounded, and run one conversion at each of the five codes centred on it (shifted to stay within 0 to 15), lowest code first. The conversions keep stepping up and down in turn.
+3. Fit F = m + s (a + b (c - c0)) by least squares through the five fine codes, with s = -1 on a step up and +1 on a step down and c0 the middle code. The reading at code c is (a + b (c - c0))/8, the fine offset m drops out as it does within a pair, and the code whose reading is nearest to 4 is kept.
 
-This takes 10 or 12 conversions. The trim holds for the supply and temperature at which it was made. The drift at a fixed code is given below, and the test mode must be run again whenever the supply moves by more than about 2 % (24 mV at 1.2 V) or the temperature by more than about 20 C from the trim point, because about 1 % of the 2 % window is left after trim and the gain moves by about 0.5 % for each 1 % of supply and by about 1 % for each 20 C.
+This takes 7 conversions. One count of a single conversion is 1/8 in G (3 %), and the quantisation alone leaves the crossing of 4 uncertain by about 0.4 of a code (one standard deviation, estimated from a uniform quantisation error on five points), against a trim step of 1.2 %. Replayed on the pairs that the earlier rule (a pair at each of the five codes) logged in the clean-clone CI run of commit 6013b54, the single conversions of this rule pick the same code in 12 of the 14 trims and the neighbouring code in two mismatch samples of ``linearity``, where their crossing lies on a half code. The trim holds for the supply and temperature at which it was made. The drift at a fixed code is given below, and the test mode must be run again whenever the supply moves by more than about 2 % (24 mV at 1.2 V) or the temperature by more than about 20 C from the trim point, because about 1 % of the 2 % window is left after trim and the gain moves by about 0.5 % for each 1 % of supply and by about 1 % for each 20 C.
 
 Drift at a fixed code
 ---------------------

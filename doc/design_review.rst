@@ -65,7 +65,7 @@ The plan of GRISA was reviewed before design work by reading the specification a
    * - S3
      - Linearity inputs 25 mV each side of a transition only ever give residues of +-25 mV, so compression at the real extremes is never seen.
      - serious
-     - The ``linearity`` bench finds each transition of the part by bisection from +-32 mV in four steps, then converts just below and just above it, so residues reach their true extremes.
+     - The ``linearity`` bench finds each transition of the part by a walk from its nominal place in 8 mV steps, up to 32 mV, and keeps the last two inputs, which straddle it 8 mV apart, so each residue lies within 8 mV of its extreme. (Until the run-time work it bisected from +-32 mV in four conversions a transition.)
      - ``linearity`` bench; ``residue_max_mv`` is printed.
    * - S4
      - Starving devices gated from the rails see all of ``vdd`` while the pairs see ``vdd``/2, so the delay line cannot follow the pairs' gm at the slow corner.

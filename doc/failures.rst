@@ -67,3 +67,9 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
    * - One linearity mismatch sample stopped with "Timestep too small" at 1.92 us under gear integration at ``reltol=1e-3`` (``linearity`` sample 2, schematic).
      - The tolerance leaves too little margin for the PSP devices at some decision edges, as the first cut found at the slow corner.
      - Trapezoidal integration at the same ``reltol=1e-3``, which completed the same sample with the same codes as trapezoidal integration at ``reltol=5e-4`` and took 18 minutes against 22.
+   * - With one linearity input at each transition's nominal place and one 8 mV beyond it, the pair at the 3|4 transition did not straddle it in mismatch sample 3 (signoff sim of ``linearity`` at typical with its samples, design run).
+     - The coarse comparator's offset and the DACs' mismatch moved that transition by about 10 mV. The deck had been written on the reasoning that residues of 48 to 51 mV at the nominal places in the earlier CI run put every transition within 2 mV of them, but the residue at an input depends only on the coarse sum chosen, not on where the transition lies.
+     - The deck walks from the nominal place in 8 mV steps until the coarse sum crosses, up to 32 mV, and keeps the last two inputs. Sample 3 takes three inputs at each transition, the other runs two.
+   * - The ``gain`` measure stopped with "pulse 8: the step up set coarse sum 7, not 8" after the trim was cut to seven conversions (signoff sim of ``gain`` at typical, design run).
+     - Test mode steps up and down in turn from reset, so after an odd number of trim conversions the first conversion at the chosen code is a step down.
+     - The measure takes each two test conversions as a pair in either order, by their step-up flag.

@@ -63,8 +63,12 @@ def chord_gain(up, down):
 
 
 def test_pairs(probes):
-    """Step-up and step-down pairs of test conversions, checked for their code and residue."""
-    pairs = list(zip(probes[0::2], probes[1::2]))
+    """Step-up and step-down pairs of test conversions, checked for their code and residue.
+
+    Each two conversions make a pair in either order: after the seven trim conversions
+    the first conversion at a new code is a step down."""
+    pairs = [tuple(sorted(pair, key=lambda probe: not probe.word & STEP_UP_BIT))
+             for pair in zip(probes[0::2], probes[1::2])]
     for up, down in pairs:
         for probe, sums, residue, name in ((up, STEP_UP_SUM, -TEST_RESIDUE, "step up"),
                                            (down, STEP_DOWN_SUM, TEST_RESIDUE, "step down")):
@@ -135,19 +139,30 @@ def fit_error(points):
 
 
 def linearity(folder):
+    """Fit error of the eight inputs that straddle the four transitions, two a transition.
+
+    The deck walks each transition from its nominal place and logs in linearity_pairs.txt
+    the dvalid pulses of the last two inputs of each walk, which must straddle it."""
     trim = read_trim(folder)
-    conversions = read_conversions(folder / "conversions.txt", minimum=8)
-    probes = read_probes(folder / "probes.txt", 8)
-    if len(conversions) != 8:
-        raise BenchError(f"{len(conversions)} linearity conversions where 8 belong")
-    for index, below in enumerate(TRANSITIONS):
-        low, high = probes[2 * index], probes[2 * index + 1]
+    conversions = {int(row.pulse): row for row in read_conversions(folder / "conversions.txt", minimum=8)}
+    probes = {int(probe.pulse): probe for probe in read_probes(folder / "probes.txt", len(conversions))}
+    pairs = read_rows(folder / "linearity_pairs.txt", 3, minimum=len(TRANSITIONS))
+    if [int(index) for index, _, _ in pairs] != list(range(len(TRANSITIONS))):
+        raise BenchError(f"linearity_pairs.txt lists transitions {[index for index, _, _ in pairs]}")
+    chosen = []
+    for (_, first, second), below in zip(pairs, TRANSITIONS):
+        if int(second) != int(first) + 1 or int(first) not in conversions or int(second) not in conversions:
+            raise BenchError(f"the pair at transition {below}|{below + 1} names pulses {first:g} and {second:g}")
+        low, high = sorted((probes[int(first)], probes[int(second)]), key=lambda probe: probe.coarse)
         if not low.coarse <= below < high.coarse:
             raise BenchError(f"the pair at transition {below}|{below + 1} gave coarse sums "
                              f"{low.coarse} and {high.coarse}, so it does not straddle it")
+        chosen += [(conversions[int(first)], probes[int(first)]), (conversions[int(second)], probes[int(second)])]
     return {
-        "fit_error_lsb": fit_error([(conversion.vin, conversion.word) for conversion in conversions]),
-        "residue_max_mv": max(abs(probe.amp_in) for probe in probes) * 1e3,
+        "fit_error_lsb": fit_error([(conversion.vin, conversion.word) for conversion, _ in chosen]),
+        "residue_max_mv": max(abs(probe.amp_in) for _, probe in chosen) * 1e3,
+        "residue_min_mv": min(abs(probe.amp_in) for _, probe in chosen) * 1e3,
+        "search_conversions": len(conversions),
         "trim_code": trim.code,
         "trim_conversions": trim.conversions,
     }

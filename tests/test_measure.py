@@ -102,55 +102,72 @@ def test_falling_gain_fails():
         choose_code([6, 7, 8], [4.1, 4.0, 3.9], 4.0)
 
 
-def trim_words(gain_at_8, step_per_code, code):
-    """Step-up and step-down words of an ideal channel whose gain rises linearly with the code."""
+def trim_words(gain_at_8, step_per_code, code, offset=0):
+    """Step-up and step-down words of an ideal channel whose gain rises linearly with the code,
+    with a fine-path offset in counts."""
     steps = round(16 * gain_at_8 * (1 + step_per_code * (code - 8)))
-    return 256 + 128 - steps // 2, 128 - steps // 2 + steps
+    return 256 + 128 + offset - steps // 2, 128 + offset - steps // 2 + steps
 
 
-def write_trim(folder, gain_at_8, codes, chosen, step_per_code=0.012):
-    write(folder / "trim.txt", [[code, *trim_words(gain_at_8, step_per_code, code)] for code in codes])
+def write_trim(folder, gain_at_8, codes, chosen, step_per_code=0.012, offset=0):
+    """trim.txt as trim.ctl writes it: a pair at the first code, then one conversion a code,
+    stepping up and down in turn."""
+    first, *later = codes
+    rows = [[first, word] for word in trim_words(gain_at_8, step_per_code, first, offset)]
+    rows += [[code, trim_words(gain_at_8, step_per_code, code, offset)[index % 2]] for index, code in enumerate(later)]
+    write(folder / "trim.txt", rows)
     write(folder / "trim_choice.txt", [[chosen, 4, 0.012]])
 
 
-def test_trim_reuses_the_first_reading(tmp_path):
-    # 3.94 at code 8 predicts code 9 (1.3 steps), so 7 to 11 are read and code 8 is reused
-    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 9)
+def test_trim_reads_one_conversion_a_code(tmp_path):
+    # 3.94 at code 8 predicts code 9 (1.3 steps), so 7 to 11 are read, one conversion each
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
     trim = read_trim(tmp_path)
     assert trim.codes == [7, 8, 9, 10, 11]
-    assert trim.conversions == 10
+    assert trim.conversions == 7
     assert trim.code == 9
     assert trim.first_reading == reading(*trim_words(3.94, 0.012, 8))
+    # one count of a single conversion is 1/8 of a reading, so the slope is coarse
+    assert trim.slope == pytest.approx(3.94 * 0.012, rel=0.3)
 
 
-def test_trim_of_a_low_gain_reads_six_pairs(tmp_path):
+def test_trim_fit_drops_the_fine_offset(tmp_path):
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9, offset=5)
+    trim = read_trim(tmp_path)
+    assert trim.code == 9
+    assert trim.offset == pytest.approx(133, abs=1)
+    assert [round(value, 2) for _, value in trim.singles()] == pytest.approx(
+        [3.94 * (1 + 0.012 * (code - 8)) for code in range(7, 12)], abs=0.07)
+
+
+def test_trim_of_a_low_gain_reads_the_top_codes(tmp_path):
     write_trim(tmp_path, 3.7, [8, 11, 12, 13, 14, 15], 15)
     trim = read_trim(tmp_path)
     assert trim.codes == [11, 12, 13, 14, 15]
-    assert trim.conversions == 12
+    assert trim.conversions == 7
     assert trim.code == 15
 
 
 def test_trim_reading_other_codes_fails(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 6, 7, 9, 10], 9)
+    write_trim(tmp_path, 3.94, [8, 6, 7, 8, 9, 10], 9)
     with pytest.raises(BenchError):
         read_trim(tmp_path)
 
 
-def test_trim_with_a_code_read_twice_fails(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11, 11], 9)
+def test_trim_with_a_conversion_too_many_fails(tmp_path):
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11, 11], 9)
     with pytest.raises(BenchError):
         read_trim(tmp_path)
 
 
 def test_trim_choice_the_rule_would_not_make_fails(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 10)
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 10)
     with pytest.raises(BenchError):
         read_trim(tmp_path)
 
 
 def test_trim_without_its_choice_fails(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 9)
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
     (tmp_path / "trim_choice.txt").unlink()
     with pytest.raises(BenchError):
         read_trim(tmp_path)
@@ -185,7 +202,7 @@ def convert_folder(tmp_path, words, chosen=9):
                                                 547, 613, 678, 743, 809, 874, 939, 1004)] + [0.9, -0.9]
     write(tmp_path / "conversions.txt",
           [[k + 1, (k + 1) * 100e-9, vin, vin, vin, word] for k, (vin, word) in enumerate(zip(inputs, words))])
-    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], chosen)
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], chosen)
     return [ideal_code(vin) for vin in inputs]
 
 
@@ -199,7 +216,7 @@ def test_convert_known_answer(tmp_path):
     assert figures["clip_high_code"] == 1023
     assert figures["clip_low_code"] == 0
     assert figures["trim_code"] == 9
-    assert figures["trim_conversions"] == 10
+    assert figures["trim_conversions"] == 7
 
 
 def test_convert_rejects_a_code_the_rule_would_not_pick(tmp_path):
@@ -284,7 +301,7 @@ def test_probe_rows_of_the_old_width_fail(tmp_path):
 
 
 def gain_folder(tmp_path, first, trimmed, untrimmed):
-    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 9)
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
     words_up, words_down = trim_words(3.94, 0.012, 8)
     first = [(words_up, *first[0][1:]), (words_down, *first[1][1:])]
     write(tmp_path / "probes_first.txt", probe_rows(first))
@@ -326,7 +343,8 @@ def linearity_folder(tmp_path, words, coarse):
     write(tmp_path / "probes.txt",
           probe_rows([(word, sums, 0.05 if k % 2 == 0 else -0.05, 0.0)
                       for k, (word, sums) in enumerate(zip(words, coarse))]))
-    write_trim(tmp_path, 3.94, [8, 7, 9, 10, 11], 9)
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
+    write(tmp_path / "linearity_pairs.txt", [[index, 2 * index + 1, 2 * index + 2] for index in range(4)])
     return inputs
 
 
@@ -348,6 +366,37 @@ def test_linearity_ideal_codes_fit(tmp_path):
     inputs = linearity_folder(tmp_path, [0] * 8, STRADDLING)
     linearity_folder(tmp_path, [ideal_code(vin) for vin in inputs], STRADDLING)
     assert benches.linearity(tmp_path)["fit_error_lsb"] < 1
+
+
+def test_linearity_pair_may_take_its_upper_input_first(tmp_path):
+    # the input at the nominal place fell above the 7|8 transition, so the second went below
+    inputs = linearity_folder(tmp_path, [0] * 8, STRADDLING)
+    linearity_folder(tmp_path, [ideal_code(vin) for vin in inputs], [3, 4, 8, 7, 8, 9, 12, 13])
+    assert benches.linearity(tmp_path)["fit_error_lsb"] < 1
+
+
+def test_linearity_uses_the_last_two_inputs_of_each_walk(tmp_path):
+    # a walk of three inputs at the first transition: only its last two are a pair
+    inputs = [-0.45, -0.442, -0.434, -0.05, -0.042, 0.05, 0.042, 0.45, 0.458]
+    coarse = [3, 3, 4, 7, 8, 9, 8, 12, 13]
+    words = [ideal_code(vin) for vin in inputs]
+    words[0] += 20
+    write(tmp_path / "conversions.txt",
+          [[k + 1, (k + 1) * 100e-9, vin, vin, vin, word] for k, (vin, word) in enumerate(zip(inputs, words))])
+    write(tmp_path / "probes.txt", probe_rows([(word, sums, 0.05, 0.0) for word, sums in zip(words, coarse)]))
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
+    write(tmp_path / "linearity_pairs.txt", [[0, 2, 3], [1, 4, 5], [2, 6, 7], [3, 8, 9]])
+    figures = benches.linearity(tmp_path)
+    assert figures["fit_error_lsb"] < 1
+    assert figures["search_conversions"] == 9
+
+
+def test_linearity_pairs_not_adjacent_fail(tmp_path):
+    inputs = linearity_folder(tmp_path, [0] * 8, STRADDLING)
+    linearity_folder(tmp_path, [ideal_code(vin) for vin in inputs], STRADDLING)
+    write(tmp_path / "linearity_pairs.txt", [[0, 1, 3], [1, 3, 4], [2, 5, 6], [3, 7, 8]])
+    with pytest.raises(BenchError):
+        benches.linearity(tmp_path)
 
 
 def test_linearity_pair_that_does_not_straddle_fails(tmp_path):

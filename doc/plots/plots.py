@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure.records import read_conversions, read_rows  # noqa: E402
 from measure.transfer import ideal_code  # noqa: E402
-from measure.trim import reading  # noqa: E402
+from measure.trim import read_trim  # noqa: E402
 
 RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/grisa/spec")
 CORNERS = ("typical", "slow", "fast")
@@ -43,16 +43,21 @@ def transfer():
 
 def trim():
     figure, axis = plt.subplots(figsize=(5, 3))
-    for corner in CORNERS:
-        path = RUNS / "gain" / corner / "trim.txt"
-        rows = sorted(read_rows(path, 3), key=lambda row: row[0])
-        axis.plot([row[0] for row in rows], [reading(int(row[1]), int(row[2])) for row in rows], "o-", label=corner)
-        (_, target, _), = read_rows(path.with_name("trim_choice.txt"), 3)
+    for number, corner in enumerate(CORNERS):
+        folder = RUNS / "gain" / corner
+        done = read_trim(folder)
+        colour = f"C{number}"
+        codes, readings = zip(*done.singles())
+        axis.plot(codes, readings, "o", color=colour, markersize=4, label=f"{corner}, code {done.code}")
+        axis.plot(codes, [done.intercept + done.slope * code for code in codes], "-", color=colour, linewidth=1)
+        axis.plot([done.first_code], [done.first_reading], "s", color=colour, markerfacecolor="none")
+        (_, target, _), = read_rows(folder / "trim_choice.txt", 3)
         axis.axhline(target, color="grey", linewidth=0.8)
     axis.set_xlabel("delay code dly")
     axis.set_ylabel("test-mode gain reading")
     axis.legend(fontsize=7)
-    figure.suptitle("gain bench, extracted amplifier core: trim readings", fontsize=9)
+    figure.suptitle("gain bench, extracted amplifier core: first pair (square),\n"
+                    "single conversions and their fitted line", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "trim.png", dpi=90)
 
