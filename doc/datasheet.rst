@@ -174,9 +174,9 @@ Performance
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, ``wcs`` passives) and fast (ff, 1.32 V, 85 C, ``bcs`` passives). The table is written by ``doc/results.py``.
 
 .. results:begin
-.. Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit 6013b54; do not edit by hand.
+.. Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit bcb95a2; do not edit by hand.
 
-Figures from the clean-clone CI run of commit 6013b54.
+Figures from the clean-clone CI run of commit bcb95a2.
 
 .. list-table::
    :header-rows: 1
@@ -211,28 +211,28 @@ Figures from the clean-clone CI run of commit 6013b54.
      - met
    * - Residue gain at the untrimmed delay code 8, extracted core
      - 3.5 to 4.5
-     - 4.033
+     - 4.041
      - 3.83
-     - 3.854
+     - 3.868
      - schematic, core extracted
      - met
    * - Residue gain after trim (within 2 % of 4), extracted core
      - 3.92 to 4.08
-     - 3.958
-     - 4.014
-     - 3.964
+     - 3.962
+     - 4.016
+     - 3.982
      - schematic, core extracted
      - met
    * - Eight DC inputs straddling coarse transitions, largest distance from their best-fit line, after trim, extracted core
      - at most 2 LSB
-     - 0.569
-     - 0.6778
-     - 0.5252
+     - 0.5891
+     - 0.6176
+     - 0.6562
      - schematic, core extracted
      - met
    * - The linearity row in five fixed-seed mismatch samples at the typical corner
      - at most 2 LSB
-     - 0.508, 0.213, 0.83, 0.213, 0.549 (5 samples)
+     - 0.861, 0.161, 0.885, 0.161, 0.494 (5 samples)
      - -
      - -
      - schematic, core extracted
@@ -288,7 +288,7 @@ Figures from the clean-clone CI run of commit 6013b54.
      - not run, pending
    * - Power at 10 MS/s from every supply and reference, sequencer included, transistors
      - at most 0.6 mW
-     - 0.4716
+     - 0.4664
      - -
      - -
      - schematic, core extracted
@@ -336,6 +336,8 @@ Figures from the clean-clone CI run of commit 6013b54.
      - -
      - not run, pending
 .. results:end
+
+The transfer curve and the trim readings below come from the run folders of the clean-clone CI run of commit bcb95a2 (``make plots``): ``convert`` at the three corners, and the trim of ``gain`` at the three corners, with each single conversion's reading taken against the fitted fine offset.
 
 .. image:: plots/transfer.png
 

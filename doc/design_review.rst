@@ -120,7 +120,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
    * - D7
      - ``power`` averaged to 617.5 ns on a 560 ns run, the sequencer had no wire loads and one NAND drove 48 clock pins.
      - serious
-     - The window ends at the sixth ``dvalid`` inside the run. ``synth/netlist_to_spice.py`` adds a wire load from each net's fanout and splits the clock sinks over kit buffers.
+     - The window ends inside the run: first at the sixth ``dvalid``, and since the run-time work over the first conversion, from ``trk`` rising to ``trk`` rising at the start of the next. ``synth/netlist_to_spice.py`` adds a wire load from each net's fanout and splits the clock sinks over kit buffers.
      - ``power``.
    * - D8
      - Clock, ``en``, ``rst_n``, ``test`` and the trim pins came from ideal sources.
@@ -130,7 +130,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
    * - D9
      - The whole CI run took 57 minutes on 8 cores.
      - serious
-     - Trapezoidal integration at ``reltol=1e-3`` with ``vntol=1e-5`` (25 % fewer Newton iterations than gear at ``reltol=5e-4`` on the same 440 ns, codes unchanged and amplifier outputs within 0.4 mV), twelve trim conversions at most and eight search conversions in ``linearity``. The gate-level ``power`` run still took 35.2 minutes and the whole CI run 64.8 minutes, which stand in ``signoff/pending``.
+     - Trapezoidal integration at ``reltol=1e-3`` with ``vntol=1e-5`` (25 % fewer Newton iterations than gear at ``reltol=5e-4`` on the same 440 ns, codes unchanged and amplifier outputs within 0.4 mV). That left the whole CI run at 64.8 minutes, with a 35.2-minute ``power`` run. Then a seven-conversion trim (one conversion at each of its five codes), a walk to each ``linearity`` transition in 8 mV steps and a ``power`` window over one conversion: the whole CI run took 25.5 minutes and its longest run 14.8 minutes (``doc/attempts/run_time.rst``).
      - README run-time table.
    * - D10
      - The noise estimate took the fine DAC's reset kT/C on 1 pF differential instead of 0.5 pF a side.
@@ -180,7 +180,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
    * - D19
      - The CPU plan was not rebuilt from the counted conversions.
      - serious
-     - The README's table gives each bench's conversions and minutes from the CI run.
+     - The README's table gives each bench's conversions and minutes from the CI run, and the conversions were cut where they did not serve a row (``doc/attempts/run_time.rst``).
      - README run-time table.
    * - D20
      - The sequencer sampled ``test`` on every cycle, so a conversion could mix test and normal decisions.

@@ -1,0 +1,24 @@
+Run time of the sign-off run
+============================
+
+The aim is a whole ``signoff run`` within 30 minutes of wall time on 8 cores, with no run over 20 minutes, without dropping an input, a corner or a sample. Each attempt below names the runs that gave its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Attempt
+     - Figure
+     - What it showed
+   * - Trapezoidal integration at ``reltol=1e-3``, a 0.5 ns print step, at most 12 trim conversions and 8 search conversions in ``linearity``, the ``power`` window ending at the sixth ``dvalid``
+     - 64.8 minutes of wall time, 315 minutes of CPU; ``power`` 35.2 minutes (clean-clone CI run of commit 6013b54)
+     - The gate-level ``power`` run started after the other runs had filled the cores and ran alone for most of its time. Trim took 10 or 12 of every 25 to 30 conversions.
+   * - Solver settings, each on a copy of the 422.5 ns ``testmode`` deck at typical, run alone
+     - ``set xtrtol=7``: 80 s against 142 s, ``xtrtol=3``: 104 s; ``reltol=2e-3``: 114 s; ``vntol=1e-4``: 129 s; ``abstol=1e-9``: 129 s; KLU: no operating point (NaN on the reference nodes)
+     - ngspice sets ``trtol`` to 1 when a deck holds XSPICE devices (the d_cosim sequencer) unless ``xtrtol`` is set. Every looser setting moved the amplifier output at the first fine decision: by -1.5 % (``xtrtol=7``), +1.0 % (``xtrtol=3``), +0.7 % (``reltol=2e-3``), +0.4 % (``vntol=1e-4``) and -0.5 % (``abstol=1e-9``) in one conversion, and ``xtrtol`` moved output codes by one or two. The gain is set by the time at which the delay line stops the amplifier, so it follows the time step. None was kept.
+   * - A smooth clock source without breakpoints in place of the pulse source (same deck, 142.5 ns)
+     - 2,811 time points against 2,788
+     - The short time steps come from the circuit's own edges, not from the sources' corners: 1,544 of 2,350 steps were under 20 ps.
+   * - Fewer conversions: one conversion at each of the five trim codes instead of a pair, fitted with the fine offset as a third unknown (7 conversions); a walk from each transition's nominal place in 8 mV steps (8 to 12 conversions instead of 16); the ``power`` window over the first conversion after reset (1 conversion instead of 6)
+     - 25.5 minutes for the whole CI run, 170 minutes of CPU; longest run 14.8 minutes (``convert`` at slow); ``power`` 5.5 minutes (clean-clone CI run of commit bcb95a2)
+     - Met. Every built row is still met at every corner and sample (README results). The first conversion reads 0.6 % below later ones in power (three-conversion design run at typical).

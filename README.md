@@ -19,19 +19,19 @@ GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel on IHP SG13G2, built as a h
 The table is written by `doc/results.py` from the `spec/values.csv` files of a whole sign-off run. Rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons. The residue amplifier core is extracted from its layout in every row. The other blocks are schematics with junction areas and estimated wire loads.
 
 <!-- results:begin -->
-<!-- Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit 6013b54; do not edit by hand. -->
+<!-- Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit bcb95a2; do not edit by hand. -->
 
-Figures from the clean-clone CI run of commit 6013b54.
+Figures from the clean-clone CI run of commit bcb95a2.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | State |
 |---|---|---|---|---|---|---|
 | Residue gain of the drawn and extracted residue_amp core alone at delay code 8, a +-50 mV step from the coarse DAC's capacitance, loaded by the fine DAC and comparator | 3.5 to 4.5 | 4.111 | 3.904 | 3.917 | extracted | met |
 | Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors | at most 24 LSB | 1 |  |  | schematic, core extracted | met |
 | Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors | at most 24 LSB | 1 | 4 | 3 | schematic, core extracted | met |
-| Residue gain at the untrimmed delay code 8, extracted core | 3.5 to 4.5 | 4.033 | 3.83 | 3.854 | schematic, core extracted | met |
-| Residue gain after trim (within 2 % of 4), extracted core | 3.92 to 4.08 | 3.958 | 4.014 | 3.964 | schematic, core extracted | met |
-| Eight DC inputs straddling coarse transitions, largest distance from their best-fit line, after trim, extracted core | at most 2 LSB | 0.569 | 0.6778 | 0.5252 | schematic, core extracted | met |
-| The linearity row in five fixed-seed mismatch samples at the typical corner | at most 2 LSB | 0.508, 0.213, 0.83, 0.213, 0.549 (5 samples) |  |  | schematic, core extracted | met |
+| Residue gain at the untrimmed delay code 8, extracted core | 3.5 to 4.5 | 4.041 | 3.83 | 3.868 | schematic, core extracted | met |
+| Residue gain after trim (within 2 % of 4), extracted core | 3.92 to 4.08 | 3.962 | 4.016 | 3.982 | schematic, core extracted | met |
+| Eight DC inputs straddling coarse transitions, largest distance from their best-fit line, after trim, extracted core | at most 2 LSB | 0.5891 | 0.6176 | 0.6562 | schematic, core extracted | met |
+| The linearity row in five fixed-seed mismatch samples at the typical corner | at most 2 LSB | 0.861, 0.161, 0.885, 0.161, 0.494 (5 samples) |  |  | schematic, core extracted | met |
 | Test-mode gain reading against the directly measured residue gain, transistors | at most 3 % | 0.5608 | 0.9409 | 1.466 | schematic, core extracted | met |
 | Third conversion after enable rises, distance from the settled code, transistors | at most 1 LSB | 0 | 0 | 0 | schematic, core extracted | met |
 | First conversion after enable rises, distance from the settled code, transistors | at most 1 LSB | 0 | 0 | 0 | schematic, core extracted | stretch, met |
@@ -39,7 +39,7 @@ Figures from the clean-clone CI run of commit 6013b54.
 | SNDR of the real-number model at a near-Nyquist input, after trim | at least 56 dB |  |  |  |  | not run, pending |
 | SNDR of the real-number model at a near-Nyquist input, after trim | at least 59 dB |  |  |  |  | not run |
 | Residue gain of the model against the transistor channel | at most 3 % |  |  |  |  | not run, pending |
-| Power at 10 MS/s from every supply and reference, sequencer included, transistors | at most 0.6 mW | 0.4716 |  |  | schematic, core extracted | met |
+| Power at 10 MS/s from every supply and reference, sequencer included, transistors | at most 0.6 mW | 0.4664 |  |  | schematic, core extracted | met |
 | Current from every supply and reference with enable low and the clock running, transistors | at most 5 uA |  |  | 2.486 | schematic, core extracted | met |
 | Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  | not run, pending |
 | Outputs still unknown after reset in Icarus | at most 0 |  |  |  |  | not run, pending |
@@ -48,7 +48,7 @@ Figures from the clean-clone CI run of commit 6013b54.
 | Detailed-route violations of the sequencer | at most 0 |  |  |  |  | not run, pending |
 <!-- results:end -->
 
-Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 and 1023 for inputs 0.1 V beyond full scale. The interrupted conversion of the `enable` bench gives no `dvalid` at any corner. The two planted faults are caught: a wrong net in the fine DAC (`tests/faults/fine_dac_msb_net.patch`) fails the test-mode row, and a well tap of the starving PMOS devices drawn to `vdd` (`tests/faults/starve_well_tap.patch`) fails LVS of the drawn core. Crossed corners, the drift of the gain at a fixed code and the device ratings of the sampler are in `doc/datasheet.rst`.
+Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 and 1023 for inputs 0.1 V beyond full scale. The interrupted conversion of the `enable` bench gives no `dvalid` at any corner. In the `power` run the output register takes the last fine decision 573 ps before the fine comparator's latch is cleared. The two planted faults are caught: a wrong net in the fine DAC (`tests/faults/fine_dac_msb_net.patch`) fails the test-mode row, and a well tap of the starving PMOS devices drawn to `vdd` (`tests/faults/starve_well_tap.patch`) fails LVS of the drawn core. Crossed corners, the drift of the gain at a fixed code and the device ratings of the sampler are in `doc/datasheet.rst`.
 
 ## Getting started
 
@@ -82,20 +82,20 @@ make test
 
 ## Run time
 
-The benches use trapezoidal integration at `reltol=1e-3` with `vntol=1e-5` and `abstol=1e-10`. On the 440 ns test-mode deck at typical, run alone with each setting while designing, this took 25 % fewer Newton iterations than gear integration at `reltol=5e-4`, with the same codes and amplifier outputs within 0.4 mV, and it completed a mismatch sample that stopped with "Timestep too small" under gear integration at `reltol=1e-3` (`doc/failures.rst`). About 88 % of the CPU time is spent evaluating the PSP devices, so a conversion cost 24 s of CPU on a quiet machine (design runs of `gain` and `testmode` at typical) and about 40 s when eight runs shared the eight cores (CI run).
+The benches use trapezoidal integration at `reltol=1e-3` with `vntol=1e-5` and `abstol=1e-10`. On the 440 ns test-mode deck at typical, run alone with each setting while designing, this took 25 % fewer Newton iterations than gear integration at `reltol=5e-4`, with the same codes and amplifier outputs within 0.4 mV, and it completed a mismatch sample that stopped with "Timestep too small" under gear integration at `reltol=1e-3` (`doc/failures.rst`). About 87 % of the CPU time is spent evaluating the 530 PSP devices of the channel, and a conversion costs about 33 s of CPU run alone and about 40 s when eight runs share the eight cores (eight copies of one deck run at once took 1.27 times as long as one). Looser solver settings were tried and not kept, because they moved the amplifier output by up to 1.5 % (`doc/attempts/run_time.rst`).
 
-The table gives each run's elapsed time in the CI run, where up to eight runs shared eight cores.
+The table gives each run's elapsed time in the clean-clone CI run of commit bcb95a2, where up to eight runs shared eight cores.
 
 | Bench | Conversions a run | Minutes a run |
 |---|---|---|
-| `convert` | 28 to 30 (10 or 12 for trim, 18 inputs) | 21.0 to 23.7 |
-| `gain` | 14 to 16 (10 or 12 for trim) | 9.2 to 11.1 |
-| `linearity` | 26 to 28 (10 or 12 for trim, 8 for the search, 8 final) | 18.2 to 22.4 at the corners and in each of five samples |
-| `testmode` | 4 | 2.5 |
-| `enable` | 11 (one interrupted) | 8.2 to 8.7 |
-| `noise` | .noise and a short transient | 0.2 |
-| `power` | 6, gate-level sequencer | 35.2, typical only |
-| `sleep` | 70 ns with `en` low, gate-level | 1.4, fast only |
+| `convert` | 25 (7 for trim, 18 inputs) | 14.1 to 14.8 |
+| `gain` | 11 (7 for trim, two pairs) | 5.2 to 5.8 |
+| `linearity` | 15 to 19 (7 for trim, 8 to 12 for the walks to the four transitions) | 7.5 to 8.9 at the corners and in four samples, 11.6 in sample 3, whose transitions lie 8 to 16 mV from their nominal places |
+| `testmode` | 4 | 2.0 to 2.3 |
+| `enable` | 11 (one interrupted) | 7.1 to 7.2 |
+| `noise` | .noise and a short transient | 0.1 to 0.2 |
+| `power` | 1, gate-level sequencer | 5.5, typical only |
+| `sleep` | 70 ns with `en` low, gate-level | 1.2, fast only |
 | `core_gain` (`signoff/residue_amp.toml`) | 2 amplifications of the extracted core | under 1 at each corner |
 
-The whole CI run took 64.8 minutes of wall time (315 minutes of CPU) on 8 cores, against the 30 minutes aimed at, and stands in `signoff/pending`. It ended SIGNOFF FAIL on one item alone: the regenerated patch of the planted fine-DAC fault had lost its first lines, which say that it is a deliberate test bug, so the fault check could not run. The lines were put back, and a clone with the patch applied was run through `signoff sim signoff/grisa.toml testmode --corner typical`, where the reading error is 99.6 % against 3 %. The whole fault check at every corner was not run again in this session. Eight `linearity` runs of about 20 minutes and three `convert` runs of about 22 fill the cores first. In the CI run the gate-level `power` run started after them, although it is listed first among the benches, and it ran alone for most of its 35.2 minutes. It simulates about 2,400 PSP devices of the sequencer at every Newton iteration of the analog channel. The power figure includes the sequencer with a wire load on every net from the kit's wire-load table and its clock split over five buffers. It still leaves out the routed clock tree and extracted wiring of the sequencer, the power of the clock and pin sources, the other corners and a moving input.
+The whole CI run (`.ci/run`, with the build, the project's tests and both sign-off runs) took 25.5 minutes of wall time and 170 minutes of CPU on 8 cores. The spec check of `signoff/grisa.toml` took 23.2 minutes and its fault check, the planted fine-DAC fault at three corners, 1.8 minutes. The longest run was `convert` at the slow corner, 14.8 minutes. The run that came before took 64.8 minutes; three changes brought it down. The trim reads one conversion at each of its five codes instead of a pair (7 conversions instead of 10 or 12). The `linearity` bench walks from each transition's nominal place in 8 mV steps instead of bisecting a 64 mV bracket twice (8 to 12 conversions instead of 16). The `power` bench averages over the first conversion after reset, trk to trk, instead of five conversions: the gate-level sequencer's 2,690 PSP devices make every nanosecond of that run cost about 2 s of CPU run alone. A three-conversion design run at typical read 0.4662 mW over the first conversion and 0.4686 and 0.4697 mW over the next two periods, so the figure is about 0.6 % below a later conversion. It includes the sequencer with a wire load on every net from the kit's wire-load table and its clock split over five buffers. It still leaves out the routed clock tree and extracted wiring of the sequencer, the power of the clock and pin sources, the other corners and a moving input.
