@@ -37,19 +37,6 @@ def planned_codes(first_code, first_reading, target, step, tie=0.0):
     return list(range(lowest, lowest + 5))
 
 
-def fit_line(codes, readings):
-    count = len(codes)
-    if count < 2 or count != len(readings):
-        raise BenchError("a line needs two or more readings, one for each code")
-    code_mean = sum(codes) / count
-    reading_mean = sum(readings) / count
-    spread = sum((code - code_mean) ** 2 for code in codes)
-    if spread == 0:
-        raise BenchError("the readings were all taken at one code")
-    slope = sum((code - code_mean) * (value - reading_mean) for code, value in zip(codes, readings)) / spread
-    return slope, reading_mean - slope * code_mean
-
-
 def fine_code(word):
     """(s, F) of one test conversion: s = -1 for a step up (dout[8] high), +1 for a step down."""
     if not 0 <= word < 2 * STEP_UP_BIT:
@@ -95,12 +82,6 @@ def fit_singles(codes, words):
     vector = [sum(row[i] * fine for row, fine in zip(columns, fines)) for i in range(3)]
     offset, level, slope = solve(matrix, vector)
     return centre, offset, level, slope
-
-
-def choose_code(codes, readings, target, last_code=LAST_CODE):
-    """Returns the chosen code and the codes that a rounding tie also allows."""
-    slope, intercept = fit_line(codes, readings)
-    return code_on_line(slope, intercept, target, last_code)
 
 
 def code_on_line(slope, intercept, target, last_code=LAST_CODE):

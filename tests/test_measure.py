@@ -5,7 +5,7 @@ import pytest
 from measure import benches
 from measure.records import BenchError, Conversion, read_conversions
 from measure.transfer import LSB, ideal_code, largest_error, worst_period
-from measure.trim import choose_code, fit_line, planned_codes, read_trim, reading
+from measure.trim import code_on_line, fit_singles, planned_codes, read_trim, reading
 
 
 def conversion(vin, word, time=0.0):
@@ -81,25 +81,34 @@ def test_planned_codes_stay_within_the_code_range():
     assert planned_codes(8, 4.6, 4.0, 0.012) == [0, 1, 2, 3, 4]
 
 
-def test_fit_and_choice():
+def test_fit_of_single_conversions_and_choice():
+    # F = 128 + s (32 + 0.5 (c - 8)): readings 3.75 to 4.25 over codes 6 to 10, offset 128
     codes = [6, 7, 8, 9, 10]
-    readings = [3.8, 3.87, 3.94, 4.01, 4.08]
-    slope, intercept = fit_line(codes, readings)
-    assert slope == pytest.approx(0.07)
-    assert intercept == pytest.approx(3.38)
-    assert choose_code(codes, readings, 4.0)[0] == 9
-    assert choose_code(codes, readings, 3.8)[0] == 6
+    signs = [-1, 1, -1, 1, -1]
+    words = [(256 if sign < 0 else 0) + 128 + sign * (32 + 0.5 * (code - 8)) for code, sign in zip(codes, signs)]
+    centre, offset, level, slope = fit_singles(codes, words)
+    assert (centre, offset, level, slope) == pytest.approx((8, 128, 32, 0.5))
+    assert code_on_line(slope / 8, (level - slope * centre) / 8, 4.0)[0] == 8
+    assert code_on_line(slope / 8, (level - slope * centre) / 8, 4.125)[0] == 10
 
 
 def test_choice_clips_to_the_code_range():
-    codes = [6, 7, 8, 9, 10]
-    assert choose_code(codes, [3.0, 3.05, 3.1, 3.15, 3.2], 4.0)[0] == 15
-    assert choose_code(codes, [5.0, 5.05, 5.1, 5.15, 5.2], 4.0)[0] == 0
+    assert code_on_line(0.05, 3.0, 4.0)[0] == 15
+    assert code_on_line(0.05, 5.0, 4.0)[0] == 0
+
+
+def test_choice_on_a_half_code_allows_both():
+    assert code_on_line(0.05, 3.575, 4.0)[1] == {8, 9}
 
 
 def test_falling_gain_fails():
     with pytest.raises(BenchError):
-        choose_code([6, 7, 8], [4.1, 4.0, 3.9], 4.0)
+        code_on_line(-0.05, 4.4, 4.0)
+
+
+def test_single_conversions_at_one_code_fail():
+    with pytest.raises(BenchError):
+        fit_singles([8, 8, 8], [256 + 96, 160, 256 + 96])
 
 
 def trim_words(gain_at_8, step_per_code, code, offset=0):
