@@ -52,8 +52,7 @@ while pair lt 4
   if step gt 0
     * coarse sum of the conversion just done (dvalid pulse conversion)
     source benches/common/word.ctl
-    let coarse = 8*(v(xdut.cp0) gt vth) + 4*(v(xdut.cp1) gt vth) + 2*(v(xdut.cp2) gt vth)
-    let coarse = coarse + (v(xdut.cp3) gt vth) + (v(xdut.cp4) gt vth)
+    source benches/common/coarse.ctl
     meas tran tvalid when v(dvalid)=vth rise=$&conversion
     let tcoarse = tvalid - 8*t_clk
     meas tran csum find coarse at=$&tcoarse
@@ -75,9 +74,10 @@ while pair lt 4
     end
   end
   if pair lt 4
-    let level = nominal[pair] + direction*beyond*step
     if step eq 0
       let level = nominal[pair]
+    else
+      let level = nominal[pair] + direction*beyond*step
     end
     let pin_from = stair_now
     let pin_to = level

@@ -5,8 +5,7 @@
 * just before amp_go.
 * Expects word.ctl to have run on the last transient, and code_first, code_count.
 
-let coarse = 8*(v(xdut.cp0) gt vth) + 4*(v(xdut.cp1) gt vth) + 2*(v(xdut.cp2) gt vth)
-let coarse = coarse + (v(xdut.cp3) gt vth) + (v(xdut.cp4) gt vth)
+source benches/common/coarse.ctl
 let amp_in = v(xdut.xanalog.topp) - v(xdut.xanalog.topn)
 let amp_out = v(xdut.xanalog.ftopp) - v(xdut.xanalog.ftopn)
 let rest_p = v(xdut.xanalog.ftopp) - v(vcm)

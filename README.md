@@ -82,7 +82,7 @@ make test
 
 ## Run time
 
-The benches use trapezoidal integration at `reltol=1e-3` with `vntol=1e-5` and `abstol=1e-10`. On the 440 ns test-mode deck at typical, run alone with each setting while designing, this took 25 % fewer Newton iterations than gear integration at `reltol=5e-4`, with the same codes and amplifier outputs within 0.4 mV, and it completed a mismatch sample that stopped with "Timestep too small" under gear integration at `reltol=1e-3` (`doc/failures.rst`). About 87 % of the CPU time is spent evaluating the 530 PSP devices of the channel, and a conversion costs about 33 s of CPU run alone and about 40 s when eight runs share the eight cores (eight copies of one deck run at once took 1.27 times as long as one). Looser solver settings were tried and not kept, because they moved the amplifier output by up to 1.5 % (`doc/attempts/run_time.rst`).
+The benches use trapezoidal integration at `reltol=1e-3` with `vntol=1e-5` and `abstol=1e-10`. On the 440 ns test-mode deck at typical, run alone with each setting while designing, this took 25 % fewer Newton iterations than gear integration at `reltol=5e-4`, with the same codes and amplifier outputs within 0.4 mV, and it completed a mismatch sample that stopped with "Timestep too small" under gear integration at `reltol=1e-3` (`doc/failures.rst`). About 87 % of the CPU time is spent evaluating the 530 PSP devices of the channel, and a conversion costs about 33 s of CPU run alone and about 40 s when eight runs share the eight cores (design runs of copies of the `testmode` deck at typical, one alone and eight at once; the eight took 1.27 times as long as the one). Looser solver settings were tried and not kept, because they moved the amplifier output by up to 1.5 % (`doc/attempts/run_time.rst`).
 
 The table gives each run's elapsed time in the clean-clone CI run of commit bcb95a2, where up to eight runs shared eight cores.
 
@@ -98,4 +98,4 @@ The table gives each run's elapsed time in the clean-clone CI run of commit bcb9
 | `sleep` | 70 ns with `en` low, gate-level | 1.2, fast only |
 | `core_gain` (`signoff/residue_amp.toml`) | 2 amplifications of the extracted core | under 1 at each corner |
 
-The whole CI run (`.ci/run`, with the build, the project's tests and both sign-off runs) took 25.5 minutes of wall time and 170 minutes of CPU on 8 cores. The spec check of `signoff/grisa.toml` took 23.2 minutes and its fault check, the planted fine-DAC fault at three corners, 1.8 minutes. The longest run was `convert` at the slow corner, 14.8 minutes. The run that came before took 64.8 minutes; three changes brought it down. The trim reads one conversion at each of its five codes instead of a pair (7 conversions instead of 10 or 12). The `linearity` bench walks from each transition's nominal place in 8 mV steps instead of bisecting a 64 mV bracket twice (8 to 12 conversions instead of 16). The `power` bench averages over the first conversion after reset, trk to trk, instead of five conversions: the gate-level sequencer's 2,690 PSP devices make every nanosecond of that run cost about 2 s of CPU run alone. A three-conversion design run at typical read 0.4662 mW over the first conversion and 0.4686 and 0.4697 mW over the next two periods, so the figure is about 0.6 % below a later conversion. It includes the sequencer with a wire load on every net from the kit's wire-load table and its clock split over five buffers. It still leaves out the routed clock tree and extracted wiring of the sequencer, the power of the clock and pin sources, the other corners and a moving input.
+The whole CI run (`.ci/run`, with the build, the project's tests and both sign-off runs) took 25.5 minutes of wall time and 170 minutes of CPU on 8 cores. The spec check of `signoff/grisa.toml` took 23.2 minutes and its fault check, the planted fine-DAC fault at three corners, 1.8 minutes. The longest run was `convert` at the slow corner, 14.8 minutes. The run that came before took 64.8 minutes; three changes brought it down. The trim reads one conversion at each of its five codes instead of a pair (7 conversions instead of 10 or 12). The `linearity` bench walks from each transition's nominal place in 8 mV steps instead of bisecting a 64 mV bracket twice (8 to 12 conversions instead of 16). The `power` bench averages over the first conversion after reset, trk to trk, instead of five conversions: the gate-level sequencer's 2,690 PSP devices make every nanosecond of that run cost about 2 s of CPU run alone (design run of `power` at typical). A three-conversion design run at typical read 0.4662 mW over the first conversion and 0.4686 and 0.4697 mW over the next two periods, so the figure is about 0.6 % below a later conversion. It includes the sequencer with a wire load on every net from the kit's wire-load table and its clock split over five buffers. It still leaves out the routed clock tree and extracted wiring of the sequencer, the power of the clock and pin sources, the other corners and a moving input.
