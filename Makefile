@@ -6,7 +6,7 @@ SEQUENCER_RTL := rtl/grisa_sequencer.sv rtl/grisa_sequencer_core.sv
 
 .PHONY: all rtl-test cosim synth gl-test measure-test convert sizing plots results fine-dac signoff test clean
 
-all: cosim synth layout
+all: cosim synth layout flow
 
 # Whole-channel conversion at typical, printing its codes
 convert: all
@@ -14,7 +14,7 @@ convert: all
 	@cat build/signoff/grisa.sim.convert/spec/convert/typical/conversions.txt
 
 # Everything CI runs: own tests, then the whole sign-off
-test: all measure-test rtl-test gl-test signoff
+test: all measure-test rtl-test gl-test flow-gl-test signoff
 
 measure-test:
 	python3 -m pytest -q tests
@@ -108,3 +108,45 @@ crossed:
 
 drift:
 	python3 blocks/tb/crossed.py --drift
+
+# Flow
+# The sequencer through the stock ORFS flow for ihp-sg13g2, and its routed netlist as a SPICE
+# subcircuit for the power and sleep benches. Every flow output stays under build/flow.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_CORES ?= $(shell nproc)
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/grisa_sequencer/base
+FLOW_INPUTS := flow/config.mk flow/grisa_sequencer.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+	flow/post_cts.tcl flow/fill.tcl $(SEQUENCER_RTL)
+.PHONY: flow flow-gl-test
+
+flow: build/flow/grisa_sequencer.sp
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK)/logs $(FLOW_WORK)/objects $(FLOW_WORK)/reports $(FLOW_WORK)/results
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) finish
+
+build/flow/grisa_sequencer.sp: $(FLOW_RESULTS)/6_final.odb synth/flow_to_spice.py synth/netlist_to_spice.py
+	python3 synth/flow_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@ \
+		--def $(FLOW_RESULTS)/6_final.def --clock-sinks build/flow/grisa_sequencer_clocks.ctl
+
+# The RTL testbench on the routed netlist with the kit cell models
+flow-gl-test: build/flow/grisa_sequencer_gl_tb.vvp
+	vvp -n $<
+
+build/flow/grisa_sequencer_gl_tb.vvp: tests/rtl/grisa_sequencer_tb.sv $(FLOW_RESULTS)/6_final.odb
+	iverilog -g2012 -gno-specify -o $@ tests/rtl/grisa_sequencer_tb.sv $(FLOW_RESULTS)/6_final.v \
+		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2>/dev/null
+
+# Model
+# The sequencer's logic bench and reset test around the real-number model, and the model's
+# sine run on the hand-written nominal parameters, outside signoff. Both write under build/.
+.PHONY: model-logic model-sine
+
+model-logic:
+	python3 -m model.logic
+
+model-sine:
+	python3 -m model.bench --parameters tests/cases/model_parameters_nominal.txt

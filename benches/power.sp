@@ -1,4 +1,4 @@
-GRISA power: one conversion at 10 MS/s with the gate-level sequencer
+GRISA power: one conversion at 10 MS/s with the routed sequencer
 .include benches/common/top_gates.sp
 .include benches/common/fixture.sp
 .include benches/common/channel.sp
@@ -7,17 +7,24 @@ GRISA power: one conversion at 10 MS/s with the gate-level sequencer
 * is averaged over the whole conversion, from the sequencer's trk rising at its start to
 * trk rising at the start of the next, both inside the run. The first conversion after
 * reset is measured because the gate-level sequencer makes this the slowest run. A
-* three-conversion design run at typical averaged 0.4662 mW over this window and 0.4686
-* and 0.4697 mW over the next two periods (trk to trk, dvalid to dvalid), so the first
-* conversion reads about 0.6 % low.
+* three-conversion design run at typical, with the synthesised sequencer and its wire
+* loads, averaged 0.4662 mW over this window and 0.4686 and 0.4697 mW over the next two
+* periods (trk to trk, dvalid to dvalid), so the first conversion reads about 0.6 % low.
 .param lsb = {1.6/1024}
-.param vin_start = {(612 - 511.5)*lsb}
+.param vin_start = {(615 - 511.5)*lsb}
 
 .control
+* Sourcing a script clears the save list, so the clock sink nets are read first.
+source build/flow/grisa_sequencer_clocks.ctl
+if $?clock_sinks eq 0
+  echo "ERROR: build/flow/grisa_sequencer_clocks.ctl gave no clock sink nets"
+  quit 1
+end
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 save v(dvalid) v(inp_s) v(inn_s) v(xdut.fcmp) v(xdut.rst_amp) v(xdut.trk)
-save v(xdut.xsequencer.clk_n_0) v(xdut.xsequencer.clk_n_1) v(xdut.xsequencer.clk_n_2)
-save v(xdut.xsequencer.clk_n_3) v(xdut.xsequencer.clk_n_4)
+foreach sink $clock_sinks
+  save v(xdut.xsequencer.$sink)
+end
 save v(vdda) v(vddd) v(vcm_s) v(vrefp_s) v(vrefn_s) i(vvdda) i(vvddd) i(vcm_src) i(vrefp_src) i(vrefn_src)
 
 let t_end = t_first + t_conv + t_clk/2
@@ -40,19 +47,25 @@ echo "power_mw = $&power_mw"
 * Capture of the last fine decision. The output register takes it from the fine
 * comparator on the clock edge that raises rst_amp, which then clears the comparator's
 * latch. If the conversion's last decision is 1, the margin runs from the latest
-* flip-flop clock to fcmp falling and must exceed the register's hold time. The input
-* sits at the centre of code 612, which converted to 611 at typical in a design run, so
-* that the last decision, the code's LSB, is 1. capture_decisions says whether the
+* flip-flop clock, the last of the clock tree's sink nets to rise, to fcmp falling and
+* must exceed the register's hold time. The last decision is the code's LSB, so the
+* input sits at the centre of code 615, which converted to 613 at typical in a design run
+* with the routed sequencer (the centres of codes 613 and 614 gave 612 and 614). Another
+* route of the sequencer can move the code, and capture_decisions says whether the
 * margin was checked.
 meas tran tvalid when v(dvalid)=vth rise=1
 let tlook = tvalid - t_clk/2
 let tafter = tvalid + 1e-9
-meas tran clock0 when v(xdut.xsequencer.clk_n_0)=vth rise=1 td=$&tlook
-meas tran clock1 when v(xdut.xsequencer.clk_n_1)=vth rise=1 td=$&tlook
-meas tran clock2 when v(xdut.xsequencer.clk_n_2)=vth rise=1 td=$&tlook
-meas tran clock3 when v(xdut.xsequencer.clk_n_3)=vth rise=1 td=$&tlook
-meas tran clock4 when v(xdut.xsequencer.clk_n_4)=vth rise=1 td=$&tlook
-let clocked = max(max(max(clock0, clock1), max(clock2, clock3)), clock4)
+let clocked = 0
+foreach sink $clock_sinks
+  let sink_edge = -1
+  meas tran sink_edge when v(xdut.xsequencer.$sink)=vth rise=1 td=$&tlook
+  if sink_edge lt tlook
+    echo "ERROR: no load edge on clock sink net $sink"
+    quit 1
+  end
+  let clocked = max(clocked, sink_edge)
+end
 let tbefore = clocked - 0.1e-9
 meas tran decision find v(xdut.fcmp) at=$&tbefore
 meas tran bit0 find v(dout0) at=$&tafter

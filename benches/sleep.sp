@@ -1,4 +1,4 @@
-GRISA sleep: current with enable low and the clock running, gate-level sequencer
+GRISA sleep: current with enable low and the clock running, routed sequencer
 .include benches/common/top_gates.sp
 .include benches/common/fixture.sp
 .include benches/common/channel.sp

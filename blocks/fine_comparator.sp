@@ -3,7 +3,7 @@
 .subckt fine_comparator inp inn clk clr outp outn vdd vss
 
 * input pair and clocked tail
-xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ wide, keeps the pair drive at the slow corner
+xtail tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ wide, so the pair and not the tail sets the current at the slow corner
 xinp dip inp tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ long for 0.1 V drive at vdd/2 at ss, wide for noise
 xinn din inn tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ long for 0.1 V drive at vdd/2 at ss, wide for noise
 
@@ -20,8 +20,11 @@ xrdip dip clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u 
 xrdin din clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ precharges within the low phase
 
 * integration capacitance sets the noise
-xcip dip vss cap_cmim w=4u l=4u  $ slows the integration, which sets the noise
-xcin din vss cap_cmim w=4u l=4u  $ slows the integration, which sets the noise
+* With 4 um squares a 1 mV decision reached outp 2.32 ns after the strobe at the slow corner,
+* too late for the falling edge that registers it. At 2.5 um it takes 1.63 ns, and the noise
+* estimate at slow rises from 301 to 403 uV.
+xcip dip vss cap_cmim w=2.5u l=2.5u  $ sets the noise and the integration time
+xcin din vss cap_cmim w=2.5u l=2.5u  $ sets the noise and the integration time
 
 * equal inverters on xa and xb, so the latch state never loads one side more
 xbufa sa xa vdd vss sg13g2_inv_1  $ same load on xa and xb in either latch state

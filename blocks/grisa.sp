@@ -1,5 +1,5 @@
-* GRISA channel: analog top and the synthesised sequencer
-.include build/synth/grisa_sequencer.sp
+* GRISA channel: analog top and the routed sequencer
+.include build/flow/grisa_sequencer.sp
 
 .subckt grisa vdda vddd vss inp inn vcm vrefp vrefn clk rst_n en test dly0 dly1 dly2 dly3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid

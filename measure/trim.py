@@ -85,15 +85,16 @@ def fit_singles(codes, words):
 
 
 def code_on_line(slope, intercept, target, last_code=LAST_CODE):
-    """The code whose reading on the line is nearest the target, and those a rounding tie allows."""
+    """The code whose reading on the line is nearest the target, a tie rounded up as trim.ctl
+    does, and the codes that a rounding tie allows."""
     if slope <= 0:
         raise BenchError("the test-mode gain does not rise with the delay code")
     exact = (target - intercept) / slope
-    allowed = {math.floor(exact + 0.5)}
+    nearest = min(max(math.floor(exact + 0.5 + 1e-6), 0), last_code)
+    allowed = {nearest}
     if abs(exact - math.floor(exact) - 0.5) < 1e-6:
-        allowed |= {math.floor(exact), math.floor(exact) + 1}
-    allowed = {min(max(code, 0), last_code) for code in allowed}
-    return min(allowed, key=lambda code: abs(code - exact)), allowed
+        allowed |= {min(max(code, 0), last_code) for code in (math.floor(exact), math.floor(exact) + 1)}
+    return nearest, allowed
 
 
 class Trim:

@@ -119,19 +119,36 @@ module grisa_sequencer_core (
     end
   end
 
-  // Fine decisions, kept in fp (f1 in bit 0) in the same way
+  // Fine decision slots
+  // At the slow corner the fine comparator decides late in the high phase, so fcmp must
+  // reach each register through a single multiplexer. The slot of each decision and the
+  // clear on the load edge are therefore registered from next_cycle, a cycle ahead.
+  logic [6:0] fine_slot;
+  logic fine_clear;
+
+  always_ff @(posedge clk_n or negedge running) begin
+    if (!running) begin
+      fine_slot  <= '0;
+      fine_clear <= 1'b0;
+    end else begin
+      for (int j = 0; j < 7; j++) fine_slot[j] <= next_cycle == FIRST_FINE + 5'(j);
+      fine_clear <= next_cycle == LOAD_CYCLE;
+    end
+  end
+
+  // Fine decisions, kept in fp (f1 in bit 0) up to the edge that loads dout
   always_ff @(posedge clk_n or negedge running) begin
     if (!running) begin
       fp <= '0;
       fn <= '0;
-    end else if (cycle == LOAD_CYCLE) begin
-      fp <= '0;
-      fn <= '0;
     end else begin
       for (int j = 0; j < 7; j++) begin
-        if (cycle == FIRST_FINE + 5'(j)) begin
+        if (fine_slot[j]) begin
           fp[j] <= fcmp;
           fn[j] <= !fcmp;
+        end else if (fine_clear) begin
+          fp[j] <= 1'b0;
+          fn[j] <= 1'b0;
         end
       end
     end
@@ -139,22 +156,28 @@ module grisa_sequencer_core (
 
   // Output code
   logic [4:0] coarse_sum;
-  logic [7:0] fine_code;
-  logic [11:0] raw_code;
-  logic [9:0] clipped;
+  logic [6:0] fine_upper;
+  logic [9:0] word_low;
+  logic [9:0] word_high;
 
   assign coarse_sum = {1'b0, cp[0], 3'b000} + {2'b00, cp[1], 2'b00}
                     + {3'b000, cp[2], 1'b0} + {4'b0000, cp[3]} + {4'b0000, cp[4]};
+  assign fine_upper = {fp[0], fp[1], fp[2], fp[3], fp[4], fp[5], fp[6]};
 
-  // f8 is taken straight from the comparator, because dout loads on the edge that decides it.
-  assign fine_code = {fp[0], fp[1], fp[2], fp[3], fp[4], fp[5], fp[6], fcmp};
-  assign raw_code = {1'b0, coarse_sum, 6'b000000} + {4'b0000, fine_code};
+  function automatic logic [9:0] output_word(input logic test_word, input logic up,
+                                             input logic [4:0] coarse, input logic [7:0] fine);
+    logic [11:0] raw;
+    raw = {1'b0, coarse, 6'b000000} + {4'b0000, fine};
+    if (test_word) return {1'b0, up, fine};
+    if (raw < 12'd128) return 10'd0;
+    if (raw > 12'd1151) return 10'd1023;
+    return 10'(raw - 12'd128);
+  endfunction
 
-  always_comb begin
-    if (raw_code < 12'd128) clipped = 10'd0;
-    else if (raw_code > 12'd1151) clipped = 10'd1023;
-    else clipped = 10'(raw_code - 12'd128);
-  end
+  // f8 comes straight from the comparator, because dout loads on the edge that decides it.
+  // Both words are formed ahead, with f8 low and high, and fcmp only selects one.
+  assign word_low = output_word(test_run, step_up, coarse_sum, {fine_upper, 1'b0});
+  assign word_high = output_word(test_run, step_up, coarse_sum, {fine_upper, 1'b1});
 
   // A normal conversion sets step_up, so test mode always begins with a step up.
   always_ff @(posedge clk_n or negedge running) begin
@@ -165,7 +188,7 @@ module grisa_sequencer_core (
     end else begin
       dvalid <= cycle == LOAD_CYCLE;
       if (cycle == LOAD_CYCLE) begin
-        dout    <= test_run ? {1'b0, step_up, fine_code} : clipped;
+        dout    <= fcmp ? word_high : word_low;
         step_up <= !test_run || !step_up;
       end
     end

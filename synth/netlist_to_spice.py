@@ -10,6 +10,8 @@ import re
 import sys
 
 KIT = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"
+# Port order of the grisa_sequencer subcircuit, as blocks/grisa.sp instantiates it
+PORTS = "clk rst_n en test ccmp fcmp trk cmpc cp cn amp_go rst_amp cmpf fp fn dout dvalid"
 
 
 def kit_port_orders(spice_path):
@@ -95,7 +97,7 @@ def main():
     parser.add_argument("netlist", help="Yosys write_json output")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="grisa_sequencer")
-    parser.add_argument("--ports", default="clk rst_n en test ccmp fcmp trk cmpc cp cn amp_go rst_amp cmpf fp fn dout dvalid",
+    parser.add_argument("--ports", default=PORTS,
                         help="port order of the subcircuit; Yosys does not keep the declaration order")
     parser.add_argument("--kit-spice", default=os.path.expandvars(f"{KIT}/spice/sg13g2_stdcell.spice"))
     parser.add_argument("--liberty", default=os.path.expandvars(f"{KIT}/lib/sg13g2_stdcell_typ_1p20V_25C.lib"),

@@ -99,6 +99,7 @@ def test_choice_clips_to_the_code_range():
 
 def test_choice_on_a_half_code_allows_both():
     assert code_on_line(0.05, 3.575, 4.0)[1] == {8, 9}
+    assert code_on_line(0.05, 3.575, 4.0)[0] == 9
 
 
 def test_falling_gain_fails():

@@ -1,3 +1,3 @@
-* GRISA top with the synthesised sequencer as kit cells
+* GRISA top with the routed sequencer as kit cells
 .include blocks/grisa_analog.sp
 .include blocks/grisa.sp

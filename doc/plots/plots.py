@@ -1,8 +1,8 @@
 """Datasheet curves from the run folders of a whole signoff run.
 
-Writes doc/plots/transfer.png and doc/plots/trim.png from the convert and gain
-runs under build/signoff/grisa/spec, or under the folder given as the argument
-(`make plots`). The PNG files are generated: run this script again after a
+Writes doc/plots/transfer.png, trim.png, spectrum.png and gain_code.png from the
+convert, gain and model runs under build/signoff/grisa/spec, or under the folder
+given as the argument (`make plots`). The PNG files are generated: run this script again after a
 signoff run instead of editing them. A corner whose run file is missing stops
 the script, so that no plot silently leaves a corner out.
 """
@@ -62,6 +62,60 @@ def trim():
     figure.savefig(HERE / "trim.png", dpi=90)
 
 
+def read_table(path, columns):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) < columns:
+            raise ValueError(f"{path}: short line {line!r}")
+        rows.append([float(field) for field in fields[:columns]])
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return rows
+
+
+def spectrum():
+    figure, axes = plt.subplots(len(CORNERS), 1, figsize=(5, 5.4), sharex=True)
+    for axis, corner in zip(axes, CORNERS):
+        rows = read_table(RUNS / "model" / corner / "spectrum.txt", 2)
+        axis.plot([row[0] / 1e6 for row in rows], [row[1] for row in rows], linewidth=0.6)
+        figures = dict(read_figures(RUNS / "model" / corner / "command.log"))
+        axis.set_title(f"{corner}: SNDR {figures['sndr_db']:.1f} dB, trim code {figures['trim_code']:.0f}",
+                       fontsize=8)
+        axis.set_ylim(-130, 5)
+        axis.set_ylabel("dBFS")
+    axes[-1].set_xlabel("frequency (MHz)")
+    figure.suptitle("model bench: 4096 conversions of a -0.5 dBFS sine, after trim", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(HERE / "spectrum.png", dpi=90)
+
+
+def read_figures(path):
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and " " not in name.strip():
+            yield name.strip(), float(value)
+
+
+def gain_code():
+    figure, axis = plt.subplots(figsize=(5, 3))
+    for corner in CORNERS:
+        rows = read_table(RUNS / "model" / corner / "gain_codes.txt", 2)
+        axis.plot([row[0] for row in rows], [row[1] for row in rows], "o-", markersize=4, label=corner)
+    axis.axhline(4, color="grey", linewidth=0.8)
+    axis.set_xlabel("delay code dly")
+    axis.set_ylabel("residue gain")
+    axis.legend(fontsize=7)
+    figure.suptitle("model bench block runs, extracted amplifier core:\n"
+                    "chord gain over +-50 mV at the fine DAC", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(HERE / "gain_code.png", dpi=90)
+
+
 if __name__ == "__main__":
     transfer()
     trim()
+    spectrum()
+    gain_code()

@@ -1,5 +1,5 @@
-* GRISA gate-level sequencer at 200 MHz with constant comparator decisions
-.include build/synth/grisa_sequencer.sp
+* GRISA routed sequencer at 200 MHz with constant comparator decisions
+.include build/flow/grisa_sequencer.sp
 
 .option method=gear
 

@@ -1,0 +1,6 @@
+# Timing repair against the built clock tree
+set ::clock_tree_built 1
+source $::env(GRISA_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
