@@ -26,7 +26,7 @@ The plan of GRISA was reviewed before design work by reading the specification a
      - A 3 % trim step, coarse readings and a ``gain`` bench that trims from its own direct sweep would hide a trimmed gain of 4.10.
      - serious
      - Every bench that trims uses the production rule in the same run: test-mode readings at five codes, a fitted line and the code nearest to the target. The ``gain`` bench reports the probed chord gain over +-50 mV at the chosen code.
-     - ``gain`` and ``testmode`` benches; the trim choice is recomputed from the logged readings by ``measure/trim.py``, and a mismatch fails the run.
+     - ``gain`` and ``testmode`` benches; the trim choice is recomputed from the logged readings by ``measure/trim.py``, and a mismatch fails the run. The ``model`` bench takes its parameters from its own block runs and trims the model through its own test mode by the same rule.
    * - R4
      - The default ``adc_bridge`` band passes x into Icarus, so every clock edge is seen twice and the cycle count doubles.
      - serious
@@ -41,7 +41,7 @@ The plan of GRISA was reviewed before design work by reading the specification a
      - The amplifier compresses by about 4.5 % at 150 mV, so a whole coarse unit of error would leave 4 LSB of code error.
      - minor
      - The correctable range is taken as about 75 mV, and the coarse comparator offset and DAC settling must stay inside 25 mV together.
-     - ``linearity`` and ``convert`` benches.
+     - ``linearity`` and ``convert`` benches; the coarse comparator's threshold and noise are parameters of the model, from its block runs at each corner.
    * - R7
      - A 10 mV coarse comparator offset can put both inputs of a linearity pair on one coarse code.
      - minor
@@ -120,7 +120,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
    * - D7
      - ``power`` averaged to 617.5 ns on a 560 ns run, the sequencer had no wire loads and one NAND drove 48 clock pins.
      - serious
-     - The window ends inside the run: first at the sixth ``dvalid``, and since the run-time work over the first conversion, from ``trk`` rising to ``trk`` rising at the start of the next. ``synth/netlist_to_spice.py`` adds a wire load from each net's fanout and splits the clock sinks over kit buffers.
+     - The window ends inside the run: first at the sixth ``dvalid``, and since the run-time work over the first conversion, from ``trk`` rising to ``trk`` rising at the start of the next. The bench then took a wire load from each net's fanout and a clock split over kit buffers, and now simulates the routed netlist of the OpenROAD flow with its clock tree and the capacitance that the flow extracted on every net (``synth/flow_to_spice.py``).
      - ``power``.
    * - D8
      - Clock, ``en``, ``rst_n``, ``test`` and the trim pins came from ideal sources.
@@ -171,7 +171,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
      - Drains and sources held at a fixed level through tracking would make the pairs a nonlinear capacitor on the sampling node.
      - serious
      - They are set to ``vcm`` at the end of each conversion and float through tracking and the coarse decisions.
-     - ``convert`` inputs near both ends of the range.
+     - ``convert`` inputs near both ends of the range. The model carries the amplifier's remaining compression as a cubic at each delay code, from block runs over +-100 mV.
    * - D18
      - The trim targets the reading, the rows judge the probed gain, and the attenuation fractions of the two DACs were not bound.
      - serious
@@ -186,4 +186,4 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
      - The sequencer sampled ``test`` on every cycle, so a conversion could mix test and normal decisions.
      - minor
      - ``test`` is registered at the start of each conversion.
-     - ``tests/rtl`` (test raised and dropped in mid-conversion).
+     - ``tests/rtl`` and the ``logic`` bench around the model, which raises and drops ``test`` inside conversions and checks every output against its own reference.

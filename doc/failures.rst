@@ -73,3 +73,18 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
    * - The ``gain`` measure stopped with "pulse 8: the step up set coarse sum 7, not 8" after the trim was cut to seven conversions (signoff sim of ``gain`` at typical, design run).
      - Test mode steps up and down in turn from reset, so after an odd number of trim conversions the first conversion at the chosen code is a step down.
      - The measure takes each two test conversions as a pair in either order, by their step-up flag.
+   * - The routed sequencer missed setup by 0.78 ns at the slow corner, on the paths from ``fcmp`` into the fine decision registers (``flow`` bench, slow Liberty corner, 5 % derate).
+     - The fine comparator's integration capacitors, 4 um squares chosen for noise, made a 1 mV decision reach ``outp`` 2.32 ns after the strobe at the slow corner, almost the whole high phase. Four gates of register-select logic came after it.
+     - The capacitors are 2.5 um squares and the clocked tail is 6 um wide, which brings the decision to 1.63 ns (``fine_comparator_tb`` with the channel's strobe buffer, schematic). The slot of each fine decision and the clear on the load edge are registered a cycle ahead, and both output words are formed ahead with f8 low and high, so ``fcmp`` passes one multiplexer. Setup slack is now +0.11 ns. The noise estimate at slow rose from 301 to 403 uV, and it is listed in ``signoff/pending``.
+   * - The model's block runs stopped at the fast corner: "the decisions do not flip once: 5 of 24 lie on the wrong side" (``model`` at fast, design run after the comparator change).
+     - The comparator staircase steps by 0.1 mV on a 0.66 V common mode, finer than the ``reltol=1e-3`` of the sign-off options resolves, and the faster fine comparator's decisions scattered over +-1 mV.
+     - The comparator deck of the block runs sets ``reltol=1e-5``. The same staircase then flips once, between -0.1 and +0.1 mV, and the deck takes about 14 s.
+   * - At the slow corner the model's amplifier runs gave a t_amp that stopped rising above code 8, and the trim found a gain that does not rise with the code (``model`` at slow, design run).
+     - The block deck gave the amplifier 9 ns between amplifications, too short for the delay line's nodes to return to their rest at the slow corner, so each amplification started from the last one's state.
+     - Each amplification keeps the channel's own timing, with ``amp_go`` low for 50 ns before it, and the lead-in amplifications are discarded.
+   * - The channel drew 0.6175 mW at typical with the first routed sequencer (``power``, routed netlist, design run).
+     - The flow built its clock tree from sg13g2_buf_8 and added 15 hold buffers that the corner settings did not need, so the sequencer alone drew 533 uW.
+     - The clock tree takes sg13g2_buf_2 only, with at most eight sinks a leaf, and the hold margin is 50 ps.
+   * - The model's trim picked code 6 at typical where the transistor benches' rule picks 7 (``model`` at typical, design run).
+     - With quantised readings the fitted line often puts the target on a half code. ``benches/common/trim.ctl`` rounds that tie up, and ``measure/trim.py`` returned either code of the tie.
+     - ``measure/trim.py`` rounds a tie up, as the deck does, and still accepts either code when it checks a deck's choice, because the two compute the fit in different order.

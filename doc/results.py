@@ -20,6 +20,13 @@ PENDING = Path("signoff/pending")
 # signoff marks a row "schematic" when any block in it is simulated from its schematic. In the
 # channel configuration every block but the residue amplifier core, which has its layout key, is.
 SOURCES = {"schematic": "schematic, core extracted", "layout": "extracted", "configured": "schematic"}
+# Benches whose figures come from something other than a transistor netlist
+BENCH_SOURCES = {
+    "model": "model, parameters from block runs (schematic, core extracted)",
+    "agree": "model against transistors (schematic, core extracted)",
+    "logic": "RTL in Icarus",
+    "flow": "routed netlist, the flow's extraction",
+}
 
 
 def read_values(paths):
@@ -103,7 +110,8 @@ def table(rows, pending):
         figures = [", ".join(f"{value:.4g}" for value in by_corner[corner]) for corner in CORNERS]
         if samples:
             figures[0] = ", ".join(f"{value:.3g}" for value in samples) + f" ({len(samples)} samples)"
-        source = ", ".join(sorted(SOURCES.get(name, name) for name in entry["netlists"]))
+        source = BENCH_SOURCES.get(spec["figure"].split(".")[0]) or ", ".join(
+            sorted(SOURCES.get(name, name) for name in entry["netlists"]))
         values = [value for _, value in entry["values"]]
         lines.append([spec["about"], limit_text(spec), *figures, source, state(spec, values, pending)])
     return lines
