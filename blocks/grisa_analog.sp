@@ -51,8 +51,9 @@ xfcmp ftopp ftopn cmpf_b rst_b fdecp fdecn vdda vss fine_comparator
 * The unused latch sides get the same buffer so both comparator outputs see one load.
 xbccmp ccmp cdecp vddd vss sg13g2_buf_1
 xbccmpn ccmp_dummy cdecn vddd vss sg13g2_buf_1
-xbfcmp fcmp fdecp vddd vss sg13g2_buf_1
-xbfcmpn fcmp_dummy fdecn vddd vss sg13g2_buf_1
+* fcmp drives 15 register inputs on a path that is critical at the slow corner.
+xbfcmp fcmp fdecp vddd vss sg13g2_buf_4
+xbfcmpn fcmp_dummy fdecn vddd vss sg13g2_buf_4
 
 * wire loads between blocks, estimates
 * Top plates run from the sampler and DAC to the comparator and the amplifier, about 150 um each.

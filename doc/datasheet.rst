@@ -1,7 +1,7 @@
 GRISA datasheet
 ===============
 
-GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel for IHP SG13G2 with 1.2 V sg13_lv devices. It converts a 1.6 V peak-to-peak differential input in 20 cycles of a 200 MHz clock, draws no bias current and can be duty-cycled between bursts with ``en``. The residue amplifier core is drawn and extracted, and every channel figure below is simulated with that extracted core. The other blocks are schematics with junction areas and estimated wire loads.
+GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel for IHP SG13G2 with 1.2 V sg13_lv devices. It converts a 1.6 V peak-to-peak differential input in 20 cycles of a 200 MHz clock, draws no bias current and can be duty-cycled between bursts with ``en``. The residue amplifier core is drawn and extracted, and every channel figure below is simulated with that extracted core. The other blocks are schematics with junction areas and estimated wire loads. The sequencer is placed and routed by the kit's OpenROAD flow, and the SNDR comes from a real-number model whose parameters are taken from block runs at each corner.
 
 Operation
 ---------
@@ -85,7 +85,18 @@ A cycle runs from one falling edge of ``clk`` to the next, and the sequencer mov
    * - 19
      - Both DACs return to rest, the amplifier's outputs and drains are reset to ``vcm`` and both comparator latches are cleared
 
-After ``rst_n`` and ``en`` are both high, the first track phase starts at the third falling edge of ``clk``. A conversion that ``en`` interrupts gives no ``dvalid``. While ``en`` is low the clock stops at the input NAND, the sequencer is held in reset and both comparator latches are held cleared, so the channel wakes from a defined state. ``test`` is taken at the start of each conversion. t_amp at code 15 is 9.59 ns at the slow corner (``delay_line_tb``, schematic), which leaves 2.9 ns of the window.
+``dout`` and ``dvalid`` change just after the falling edge of ``clk`` that ends cycle 18. ``dout`` then holds for 20 cycles and ``dvalid`` for one, so a receiver takes the code on the rising edge of ``clk`` in the middle of cycle 19. The sequencer's timing constraints hold both outputs to settle within that half cycle.
+
+``en`` may change at any time. While it is low the clock stops at the input NAND, the sequencer is held in reset and both comparator latches are held cleared, so the channel wakes from a defined state. After ``rst_n`` and ``en`` are both high, the reset is released through two flip-flops on the restarted clock and the first track phase starts at the third falling edge of ``clk``, so the first ``dvalid`` comes about 21 cycles after ``en`` rises. A conversion that ``en`` interrupts gives no ``dvalid``, and the first conversion after ``en`` rises is already within 1 LSB of the settled code (wake-up rows below). ``rst_n`` is asynchronous and acts like ``en``. ``test`` is taken at the start of each conversion, so it may move at any time and a conversion never mixes test and normal decisions. t_amp at code 15 is 9.59 ns at the slow corner (``delay_line_tb``, schematic), which leaves 2.9 ns of the window.
+
+Sequencer
+---------
+
+The sequencer is synthesised from ``rtl/`` and placed and routed by the kit's stock OpenROAD flow (``make flow``, ``flow/config.mk``) on a die of 141 by 142 um. It has 308 cells, 57 of them flip-flops, with 5080 um2 of cells at 51 % utilisation, and a clock tree of sg13g2_buf_2 with at most eight flip-flops on a leaf. The ``power`` and ``sleep`` benches simulate this routed netlist as kit cells, with the capacitance that the flow extracted on every net.
+
+``flow/grisa_sequencer.sdc`` times the paths that leave and return through the analog blocks against the comparator strobes, with decision and settling times of the blocks at the slow and fast corners. The ``flow`` bench times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, one corner at a time. The critical path runs from the fine comparator's strobe through a 1 mV decision (1.64 ns at the slow corner, ``fine_comparator_tb`` with the channel's strobe and output buffers, schematic) into the fine decision registers on the falling edge. To keep that path short, each fine decision register takes ``fcmp`` through one multiplexer whose select is decoded early in the cycle, and only ``dout[0]`` waits for ``fcmp``, because the sum with the last decision low is even and that decision can neither carry nor move a clip bound.
+
+The ``logic`` bench runs the sequencer's RTL around the real-number model with ideal parameters in Icarus Verilog. It keeps its own reference of the sequencer, driven only by the pins, and compares every output with it twice a clock cycle through normal conversions of every code, inputs beyond full scale at both ends, test mode, ``test`` moved inside conversions, ``en`` dropped at six places of a conversion and at 40 random moments from a fixed seed, and ``rst_n`` pulsed at random moments. A reset test starts with every flip-flop unknown and counts the outputs that are still unknown after ``rst_n``.
 
 Sizing
 ------
@@ -345,6 +356,38 @@ The transfer curve and the trim readings below come from the run folders of the 
 
 The noise estimate integrates the input-referred density of the amplifier, frozen while it integrates, over 1/(2 t_amp), and adds each side's fine DAC reset kT/C referred to the input.
 
+Real-number model
+-----------------
+
+The model (``model/``) is SystemVerilog with real-valued nodes, run in Icarus Verilog. It stands in for the analog top and is driven by the sequencer's own RTL, so the code arithmetic, the clipping and the test mode are exactly the chip's. Each top plate is tracked as charge. The sampled input gets a kT/C sample on each plate, and every DAC move adds C dV / C_total, with the parasitic capacitance in C_total, so the top-plate attenuation comes out of the same sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - In the model
+     - Parameters from the block runs
+   * - Sampler
+     - kT/C on each sampled plate
+     - Capacitance of each coarse top plate
+   * - Coarse and fine DAC
+     - Every half-unit capacitor drawn with its own mismatch, top-plate attenuation
+     - Capacitance that each weight switches, the rest of each top plate, the kit's cap_cmim matching rule on the unit's area
+   * - Comparators
+     - Threshold and input-referred noise
+     - A 0.1 mV input staircase, and a .noise estimate over the integration time
+   * - Residue amplifier
+     - Output as a cubic in the residue, interpolated in the delay code, and input-referred noise
+     - Amplifications over +-100 mV at codes 0, 4, 8, 12 and 15, and a .noise estimate with the fine DAC's reset kT/C
+
+The ``model`` bench runs these block simulations at the corner being judged, with the residue amplifier core extracted and the other blocks as schematics. It trims the model through its own test mode by the production rule, then converts 4096 samples of a -0.5 dBFS sine in bin 2039 (4.978 MHz at 10 MS/s). The SNDR comes from an FFT of the codes without a window, because the record is coherent. Every noise source and each array's mismatch has its own generator, each with a fixed seed. Nothing is taken from another bench or an earlier run.
+
+The ``agree`` bench compares the model's residue gain at delay code 8 with the chord gain probed on the transistor channel over one test-mode pair at the same corner. The residue gain is the figure compared because everything after the coarse decisions hangs on it. The trim sets it, the test mode reads it, the code arithmetic assumes it, and a gain error of 1 % alone costs about 1 dB of SNDR at full scale. It is also the parameter that the model takes from a block run with a stand-in source and load, so a block run that missed the channel's loading or timing shows here first.
+
+.. image:: plots/spectrum.png
+
+.. image:: plots/gain_code.png
+
 Layout
 ------
 
@@ -359,4 +402,7 @@ Known limitations
 - The amplifier's chord gain over +-75 mV differs from its chord over +-25 mV by -1.65, -1.20 and +1.50 % (typical, slow, fast, ``residue_amp_tb``, schematic), against the 1 % that the plan asks for. The tails open about 200 ps before the drain switches, and the charge integrated in that gap compresses.
 - Both DACs carry about 10 % of top-plate parasitics, against a 3 % budget. The fractions are equal, so the trim and the code arithmetic hold, but the references are 11 % above nominal.
 - The fine comparator's noise estimate exceeds its 400 uV budget at the hot crossed corners.
-- The real-number model, its SNDR and the sequencer's flow are not built yet. Everything open stands in ``signoff/pending``.
+- The fine comparator's noise estimate exceeds its 400 uV budget at the typical and fast corners, since its integration capacitors were cut so that its decisions meet the sequencer's setup time at the slow corner. The model carries that noise, and its SNDR meets the row at every corner.
+- The channel benches integrate with steps of up to 0.5 ns, which reads the probed residue gain of one test-mode pair 0.8 % low at slow and 0.6 % high at fast against 0.1 ns steps. The ``agree`` bench's transistor pair runs at 0.1 ns.
+
+Everything open stands in ``signoff/pending``.

@@ -75,7 +75,7 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
      - The measure takes each two test conversions as a pair in either order, by their step-up flag.
    * - The routed sequencer missed setup by 0.78 ns at the slow corner, on the paths from ``fcmp`` into the fine decision registers (``flow`` bench, slow Liberty corner, 5 % derate).
      - The fine comparator's integration capacitors, 4 um squares chosen for noise, made a 1 mV decision reach ``outp`` 2.32 ns after the strobe at the slow corner, almost the whole high phase. Four gates of register-select logic came after it.
-     - The capacitors are 2.5 um squares and the clocked tail is 6 um wide, which brings the decision to 1.63 ns (``fine_comparator_tb`` with the channel's strobe buffer, schematic). The slot of each fine decision and the clear on the load edge are registered a cycle ahead, and both output words are formed ahead with f8 low and high, so ``fcmp`` passes one multiplexer. Setup slack is now +0.11 ns. The noise estimate at slow rose from 301 to 403 uV, and it is listed in ``signoff/pending``.
+     - The capacitors are 2.5 um squares and the clocked tail is 6 um wide, which brings the decision to 1.63 ns (``fine_comparator_tb`` with the channel's strobe buffer, schematic). Each fine decision register takes ``fcmp`` through one multiplexer whose select is decoded from the cycle counter early in the cycle, only ``dout[0]`` waits for ``fcmp`` (the sum with f8 low is even, so f8 can't carry or move a clip bound), and an sg13g2_buf_4 in place of an sg13g2_buf_1 carries the decision to the sequencer. Setup slack is now +0.14 ns. The noise estimate at slow rose from 301 to 403 uV, and it is listed in ``signoff/pending``.
    * - The model's block runs stopped at the fast corner: "the decisions do not flip once: 5 of 24 lie on the wrong side" (``model`` at fast, design run after the comparator change).
      - The comparator staircase steps by 0.1 mV on a 0.66 V common mode, finer than the ``reltol=1e-3`` of the sign-off options resolves, and the faster fine comparator's decisions scattered over +-1 mV.
      - The comparator deck of the block runs sets ``reltol=1e-5``. The same staircase then flips once, between -0.1 and +0.1 mV, and the deck takes about 14 s.
@@ -88,3 +88,6 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
    * - The model's trim picked code 6 at typical where the transistor benches' rule picks 7 (``model`` at typical, design run).
      - With quantised readings the fitted line often puts the target on a half code. ``benches/common/trim.ctl`` rounds that tie up, and ``measure/trim.py`` returned either code of the tie.
      - ``measure/trim.py`` rounds a tie up, as the deck does, and still accepts either code when it checks a deck's choice, because the two compute the fit in different order.
+   * - The channel drew 0.6204 mW at typical, over its 0.6 mW row (``power`` in the clean-clone CI run of commit a97fbbf, routed netlist).
+     - To shorten the ``fcmp`` paths, the slot of each fine decision and the clear on the load edge had been registered a cycle ahead. Those eight flip-flops and the clock buffers that they needed added about 100 uW (OpenROAD's power report of the routed netlist at typical, 457 against 361 uW for the sequencer).
+     - The slots are decoded from the cycle counter instead, and the stronger buffer on ``fcmp`` makes up the time.

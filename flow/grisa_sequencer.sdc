@@ -25,8 +25,10 @@ set_timing_derate -late 1.05
 # Pin edges and loads
 # The benches drive the pins through 50 ohm onto a 300 fF pad with 50 ps edges.
 set_input_transition 0.05 [get_ports {clk rst_n en test}]
-# Each comparator's latch output reaches the block through an sg13g2_buf_1.
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {ccmp fcmp}]
+# The coarse comparator's latch output reaches the block through an sg13g2_buf_1, the fine
+# one's through an sg13g2_buf_4.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports ccmp]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports fcmp]
 # The analog top rebuffers every control line next to its block (sg13g2_buf_4 on trk and the
 # strobes, sg13g2_buf_2 elsewhere) and estimates 5 or 3 fF of routing; the benches load dout
 # and dvalid with 5 fF.
@@ -48,11 +50,12 @@ switch -- $timed_corner {
 }
 # Decisions are for 1 mV, from the strobe at its rebuffer to the latch output. coarse_comparator_tb
 # gives 0.98 and 0.38 ns. fine_comparator_tb gives 1.26 ns at slow to its latch split, and the
-# same deck with the channel's sg13g2_buf_4 on the strobe gives 1.63 and 0.52 ns to outp.
+# same deck with the channel's sg13g2_buf_4 on the strobe and on outp gives 1.64 and 0.53 ns
+# to outp.
 set coarse_decide [lindex {0.98 0.38} $late]
-set fine_decide [lindex {1.63 0.52} $late]
+set fine_decide [lindex {1.64 0.53} $late]
 set coarse_decide_early [lindex {0.98 0.38} $early]
-set fine_decide_early [lindex {1.63 0.52} $early]
+set fine_decide_early [lindex {1.64 0.53} $early]
 # Settling from the control at its rebuffer: coarse_dac_tb's worst step to 0.1 % (0.95 and
 # 0.42 ns), and fine_dac_tb's two steps timed to a quarter LSB with the schematic core (0.69
 # and 0.29 ns; with the extracted core its deck finds no operating point at slow).

@@ -121,19 +121,14 @@ module grisa_sequencer_core (
 
   // Fine decision slots
   // At the slow corner the fine comparator decides late in the high phase, so fcmp must
-  // reach each register through a single multiplexer. The slot of each decision and the
-  // clear on the load edge are therefore registered from next_cycle, a cycle ahead.
+  // reach each register through a single multiplexer, whose select is decoded from the
+  // cycle counter early in the cycle.
   logic [6:0] fine_slot;
   logic fine_clear;
 
-  always_ff @(posedge clk_n or negedge running) begin
-    if (!running) begin
-      fine_slot  <= '0;
-      fine_clear <= 1'b0;
-    end else begin
-      for (int j = 0; j < 7; j++) fine_slot[j] <= next_cycle == FIRST_FINE + 5'(j);
-      fine_clear <= next_cycle == LOAD_CYCLE;
-    end
+  always_comb begin
+    for (int j = 0; j < 7; j++) fine_slot[j] = cycle == FIRST_FINE + 5'(j);
+    fine_clear = cycle == LOAD_CYCLE;
   end
 
   // Fine decisions, kept in fp (f1 in bit 0) up to the edge that loads dout
@@ -155,29 +150,34 @@ module grisa_sequencer_core (
   end
 
   // Output code
+  // f8 comes straight from the comparator, because dout loads on the edge that decides it.
+  // The sum with f8 low is even, so f8 can't carry and falls on the same side of both clip
+  // bounds either way. Only dout[0] waits for fcmp, through one multiplexer.
   logic [4:0] coarse_sum;
   logic [6:0] fine_upper;
-  logic [9:0] word_low;
-  logic [9:0] word_high;
+  logic [11:0] raw_even;
+  logic [9:0] word;
+  logic word_clipped;
 
   assign coarse_sum = {1'b0, cp[0], 3'b000} + {2'b00, cp[1], 2'b00}
                     + {3'b000, cp[2], 1'b0} + {4'b0000, cp[3]} + {4'b0000, cp[4]};
   assign fine_upper = {fp[0], fp[1], fp[2], fp[3], fp[4], fp[5], fp[6]};
+  assign raw_even = {1'b0, coarse_sum, 6'b000000} + {4'b0000, fine_upper, 1'b0};
 
-  function automatic logic [9:0] output_word(input logic test_word, input logic up,
-                                             input logic [4:0] coarse, input logic [7:0] fine);
-    logic [11:0] raw;
-    raw = {1'b0, coarse, 6'b000000} + {4'b0000, fine};
-    if (test_word) return {1'b0, up, fine};
-    if (raw < 12'd128) return 10'd0;
-    if (raw > 12'd1151) return 10'd1023;
-    return 10'(raw - 12'd128);
-  endfunction
-
-  // f8 comes straight from the comparator, because dout loads on the edge that decides it.
-  // Both words are formed ahead, with f8 low and high, and fcmp only selects one.
-  assign word_low = output_word(test_run, step_up, coarse_sum, {fine_upper, 1'b0});
-  assign word_high = output_word(test_run, step_up, coarse_sum, {fine_upper, 1'b1});
+  always_comb begin
+    word_clipped = 1'b1;
+    if (test_run) begin
+      word = {1'b0, step_up, fine_upper, 1'b0};
+      word_clipped = 1'b0;
+    end else if (raw_even < 12'd128) begin
+      word = 10'd0;
+    end else if (raw_even > 12'd1151) begin
+      word = 10'd1023;
+    end else begin
+      word = 10'(raw_even - 12'd128);
+      word_clipped = 1'b0;
+    end
+  end
 
   // A normal conversion sets step_up, so test mode always begins with a step up.
   always_ff @(posedge clk_n or negedge running) begin
@@ -188,7 +188,7 @@ module grisa_sequencer_core (
     end else begin
       dvalid <= cycle == LOAD_CYCLE;
       if (cycle == LOAD_CYCLE) begin
-        dout    <= fcmp ? word_high : word_low;
+        dout    <= {word[9:1], word_clipped ? word[0] : fcmp};
         step_up <= !test_run || !step_up;
       end
     end

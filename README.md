@@ -1,6 +1,6 @@
 # GRISA
 
-GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel on IHP SG13G2, built as a hard macro for the baseband of a software-defined radio receiver. It uses 1.2 V sg13_lv devices only and draws no static current. A bootstrapped switch samples the 1.6 V peak-to-peak differential input onto a 4-bit coarse SAR with one redundant decision. A complementary dynamic residue amplifier then integrates the residue onto an 8-bit fine SAR with a gain of 4, set by a current-starved delay line and trimmed through a 4-bit code. The amplifier core, with its delay line and reset switches, is drawn by a gdstk script and every channel bench simulates its extracted netlist. A sequencer on sg13g2_stdcell runs both steps from a 200 MHz clock and has a production test mode that reads the residue gain.
+GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel on IHP SG13G2, built as a hard macro for the baseband of a software-defined radio receiver. It uses 1.2 V sg13_lv devices only and draws no static current. A bootstrapped switch samples the 1.6 V peak-to-peak differential input onto a 4-bit coarse SAR with one redundant decision. A complementary dynamic residue amplifier then integrates the residue onto an 8-bit fine SAR with a gain of 4, set by a current-starved delay line and trimmed through a 4-bit code. The amplifier core, with its delay line and reset switches, is drawn by a gdstk script and every channel bench simulates its extracted netlist. A sequencer on sg13g2_stdcell, placed and routed by the kit's OpenROAD flow, runs both steps from a 200 MHz clock and has a production test mode that reads the residue gain. A real-number SystemVerilog model of the channel, with parameters from block runs at each corner, gives the SNDR.
 
 ```
                  vrefp vrefn vcm                               dly[3:0]
@@ -52,7 +52,7 @@ Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 an
 
 ## Getting started
 
-The machine needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Python 3 with pytest and gdstk (`requirements.txt`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots`, which redraws the datasheet curves from a signoff run, also needs matplotlib, and `make layout-plot` needs KLayout's Python module (`$PYTHON_EXE`). The project also needs `signoff`, the sign-off command of the project's tool set. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The machine needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with pytest, NumPy and gdstk (`requirements.txt`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots`, which redraws the datasheet curves from a signoff run, also needs matplotlib, and `make layout-plot` needs KLayout's Python module (`$PYTHON_EXE`). The project also needs `signoff`, the sign-off command of the project's tool set. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run one whole-channel conversion job at the typical corner (production trim, then 18 DC inputs), which prints the output codes:
 
@@ -73,7 +73,9 @@ make test
 | `blocks/` | One SPICE subcircuit a file, the analog top `grisa_analog` and the top `grisa` |
 | `blocks/tb/` | Block testbenches used while designing, with their own configurations, and the crossed-corner runs (`make crossed`, `make drift`) |
 | `layout/` | The gdstk script that draws the residue amplifier core (`make layout`) and its plot |
-| `rtl/`, `synth/` | Sequencer SystemVerilog, the d_cosim wrapper, the Yosys script and the netlist-to-SPICE writer |
+| `rtl/`, `synth/` | Sequencer SystemVerilog, the d_cosim wrapper, the Yosys script and the netlist-to-SPICE writers |
+| `flow/` | The sequencer's OpenROAD flow configuration, its timing constraints and the bench that times the routed result (`make flow`) |
+| `model/` | The real-number model, its block-run decks, and the `model`, `agree` and `logic` benches |
 | `benches/` | The sign-off benches, plain ngspice decks, and the scripts they share |
 | `measure/` | Python that turns bench output into figures, tested in `tests/` |
 | `sizing/` | gm/ID, threshold and delay tables at the three corners, with their generators |
