@@ -92,7 +92,7 @@ A cycle runs from one falling edge of ``clk`` to the next, and the sequencer mov
 Sequencer
 ---------
 
-The sequencer is synthesised from ``rtl/`` and placed and routed by the kit's stock OpenROAD flow (``make flow``, ``flow/config.mk``) on a die of 141 by 142 um. It has 308 cells, 57 of them flip-flops, with 5080 um2 of cells at 51 % utilisation, and a clock tree of sg13g2_buf_2 with at most eight flip-flops on a leaf. The ``power`` and ``sleep`` benches simulate this routed netlist as kit cells, with the capacitance that the flow extracted on every net.
+The sequencer is synthesised from ``rtl/`` and placed and routed by the kit's stock OpenROAD flow (``make flow``, ``flow/config.mk``) on a die of 141 by 142 um. It has 271 cells, 49 of them flip-flops, with 4482 um2 of cells at 45 % utilisation, and a clock tree of sg13g2_buf_2 with at most eight flip-flops on a leaf. The ``power`` and ``sleep`` benches simulate this routed netlist as kit cells, with the capacitance that the flow extracted on every net.
 
 ``flow/grisa_sequencer.sdc`` times the paths that leave and return through the analog blocks against the comparator strobes, with decision and settling times of the blocks at the slow and fast corners. The ``flow`` bench times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, one corner at a time. The critical path runs from the fine comparator's strobe through a 1 mV decision (1.64 ns at the slow corner, ``fine_comparator_tb`` with the channel's strobe and output buffers, schematic) into the fine decision registers on the falling edge. To keep that path short, each fine decision register takes ``fcmp`` through one multiplexer whose select is decoded early in the cycle, and only ``dout[0]`` waits for ``fcmp``, because the sum with the last decision low is even and that decision can neither carry nor move a clip bound.
 
@@ -182,12 +182,12 @@ The bootstrapped sampler drives its switch gate above the supply. At the fast co
 Performance
 -----------
 
-Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, ``wcs`` passives) and fast (ff, 1.32 V, 85 C, ``bcs`` passives). The table is written by ``doc/results.py``.
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, ``wcs`` passives) and fast (ff, 1.32 V, 85 C, ``bcs`` passives). The table is written by ``doc/results.py``, and its Netlist column says where each figure comes from: transistors (schematic blocks with the extracted amplifier core), the real-number model, the RTL or the routed sequencer.
 
 .. results:begin
-.. Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit bcb95a2; do not edit by hand.
+.. Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit 153a5b6; do not edit by hand.
 
-Figures from the clean-clone CI run of commit bcb95a2.
+Figures from the clean-clone CI run of commit 153a5b6.
 
 .. list-table::
    :header-rows: 1
@@ -231,28 +231,28 @@ Figures from the clean-clone CI run of commit bcb95a2.
      - 3.92 to 4.08
      - 3.962
      - 4.016
-     - 3.982
+     - 3.984
      - schematic, core extracted
      - met
    * - Eight DC inputs straddling coarse transitions, largest distance from their best-fit line, after trim, extracted core
      - at most 2 LSB
-     - 0.5891
-     - 0.6176
+     - 0.6329
+     - 0.602
      - 0.6562
      - schematic, core extracted
      - met
    * - The linearity row in five fixed-seed mismatch samples at the typical corner
      - at most 2 LSB
-     - 0.861, 0.161, 0.885, 0.161, 0.494 (5 samples)
+     - 0.361, 0.161, 0.885, 0.161, 0.622 (5 samples)
      - -
      - -
      - schematic, core extracted
      - met
    * - Test-mode gain reading against the directly measured residue gain, transistors
      - at most 3 %
-     - 0.5608
-     - 0.9409
-     - 1.466
+     - 0.5596
+     - 0.9404
+     - 1.459
      - schematic, core extracted
      - met
    * - Third conversion after enable rises, distance from the settled code, transistors
@@ -278,28 +278,28 @@ Figures from the clean-clone CI run of commit bcb95a2.
      - met
    * - SNDR of the real-number model at a near-Nyquist input, after trim
      - at least 56 dB
-     - -
-     - -
-     - -
-     - -
-     - not run, pending
+     - 59.72
+     - 58.98
+     - 57.37
+     - model, parameters from block runs (schematic, core extracted)
+     - met
    * - SNDR of the real-number model at a near-Nyquist input, after trim
      - at least 59 dB
-     - -
-     - -
-     - -
-     - -
-     - not run
+     - 59.72
+     - 58.98
+     - 57.37
+     - model, parameters from block runs (schematic, core extracted)
+     - stretch, missed
    * - Residue gain of the model against the transistor channel
      - at most 3 %
-     - -
-     - -
-     - -
-     - -
-     - not run, pending
+     - 0.2342
+     - 0.01849
+     - 0.4504
+     - model against transistors (schematic, core extracted)
+     - met
    * - Power at 10 MS/s from every supply and reference, sequencer included, transistors
      - at most 0.6 mW
-     - 0.4664
+     - 0.4956
      - -
      - -
      - schematic, core extracted
@@ -308,47 +308,47 @@ Figures from the clean-clone CI run of commit bcb95a2.
      - at most 5 uA
      - -
      - -
-     - 2.486
+     - 2.655
      - schematic, core extracted
      - met
    * - Failed checks of the self-checking sequencer bench around the model
      - at most 0
+     - 0
      - -
      - -
-     - -
-     - -
-     - not run, pending
+     - RTL in Icarus
+     - met
    * - Outputs still unknown after reset in Icarus
      - at most 0
+     - 0
      - -
      - -
-     - -
-     - -
-     - not run, pending
+     - RTL in Icarus
+     - met
    * - Worst setup slack of the routed sequencer, slow and fast corners, 5 % derate
      - at least 0 ns
+     - 0.1423
      - -
      - -
-     - -
-     - -
-     - not run, pending
+     - routed netlist, the flow's extraction
+     - met
    * - Worst hold slack of the routed sequencer, slow and fast corners, 5 % derate
      - at least 0 ns
+     - 0.1259
      - -
      - -
-     - -
-     - -
-     - not run, pending
+     - routed netlist, the flow's extraction
+     - met
    * - Detailed-route violations of the sequencer
      - at most 0
+     - 0
      - -
      - -
-     - -
-     - -
-     - not run, pending
+     - routed netlist, the flow's extraction
+     - met
 .. results:end
 
-The transfer curve and the trim readings below come from the run folders of the clean-clone CI run of commit bcb95a2 (``make plots``): ``convert`` at the three corners, and the trim of ``gain`` at the three corners, with each single conversion's reading taken against the fitted fine offset.
+The transfer curve and the trim readings below come from the run folders of the clean-clone CI run of commit 153a5b6 (``make plots``): ``convert`` at the three corners, and the trim of ``gain`` at the three corners, with each single conversion's reading taken against the fitted fine offset.
 
 .. image:: plots/transfer.png
 
@@ -384,6 +384,8 @@ The ``model`` bench runs these block simulations at the corner being judged, wit
 
 The ``agree`` bench compares the model's residue gain at delay code 8 with the chord gain probed on the transistor channel over one test-mode pair at the same corner. The residue gain is the figure compared because everything after the coarse decisions hangs on it. The trim sets it, the test mode reads it, the code arithmetic assumes it, and a gain error of 1 % alone costs about 1 dB of SNDR at full scale. It is also the parameter that the model takes from a block run with a stand-in source and load, so a block run that missed the channel's loading or timing shows here first.
 
+The spectra and the gain against delay code come from the ``model`` runs of the same CI run. The gain is the chord of each fitted cubic over +-50 mV, from the block runs with the extracted amplifier core.
+
 .. image:: plots/spectrum.png
 
 .. image:: plots/gain_code.png
@@ -404,5 +406,7 @@ Known limitations
 - The fine comparator's noise estimate exceeds its 400 uV budget at the hot crossed corners.
 - The fine comparator's noise estimate exceeds its 400 uV budget at the typical and fast corners, since its integration capacitors were cut so that its decisions meet the sequencer's setup time at the slow corner. The model carries that noise, and its SNDR meets the row at every corner.
 - The channel benches integrate with steps of up to 0.5 ns, which reads the probed residue gain of one test-mode pair 0.8 % low at slow and 0.6 % high at fast against 0.1 ns steps. The ``agree`` bench's transistor pair runs at 0.1 ns.
+
+- The model's SNDR misses the 59 dB stretch at the fast corner (57.37 dB in the clean-clone CI run of commit 153a5b6). There the trim lands on a reading of 4.0625, and the model's residue gain at the chosen code 14 is 4.053, 1.3 % above its target.
 
 Everything open stands in ``signoff/pending``.

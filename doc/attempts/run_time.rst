@@ -22,3 +22,6 @@ The aim is a whole ``signoff run`` within 30 minutes of wall time on 8 cores, wi
    * - Fewer conversions: one conversion at each of the five trim codes instead of a pair, fitted with the fine offset as a third unknown (7 conversions); a walk from each transition's nominal place in 8 mV steps (8 to 12 conversions instead of 16); the ``power`` window over the first conversion after reset (1 conversion instead of 6)
      - 25.5 minutes for the whole CI run, 170 minutes of CPU; longest run 14.8 minutes (``convert`` at slow); ``power`` 5.5 minutes (clean-clone CI run of commit bcb95a2)
      - Met. Every built row is still met at every corner and sample (README results). The first conversion reads 0.6 % below later ones in power (three-conversion design run at typical).
+   * - The ``model``, ``agree``, ``logic`` and ``flow`` benches added, the three planted faults run side by side, and the OpenROAD flow of the sequencer in the build
+     - 41.7 minutes for the whole CI run; ``signoff/grisa.toml`` 33.7 minutes of spec check and 5.2 of fault check; longest run 20.9 minutes (``convert`` at slow) (clean-clone CI run of commit 153a5b6)
+     - Not met. The new benches add about 22 run-minutes (``model`` 2.9 to 3.2 and ``agree`` 4.2 to 4.5 a corner). The benches that were not changed took about 30 % longer a run than in the run of commit bcb95a2, while a lone ``testmode`` run at typical took about as long at both commits, and the model's amplifier block run took 121 s of CPU in the CI run against 76 s alone. Eight runs sharing the machine slowed each other by about 1.6 times in this run against the 1.27 measured before. No further cut was tried in this run of the work.

@@ -79,7 +79,7 @@ def read_table(path, columns):
 def spectrum():
     figure, axes = plt.subplots(len(CORNERS), 1, figsize=(5, 5.4), sharex=True)
     for axis, corner in zip(axes, CORNERS):
-        rows = read_table(RUNS / "model" / corner / "spectrum.txt", 2)
+        rows = [row for row in read_table(RUNS / "model" / corner / "spectrum.txt", 2) if row[0] > 0]
         axis.plot([row[0] / 1e6 for row in rows], [row[1] for row in rows], linewidth=0.6)
         figures = dict(read_figures(RUNS / "model" / corner / "command.log"))
         axis.set_title(f"{corner}: SNDR {figures['sndr_db']:.1f} dB, trim code {figures['trim_code']:.0f}",
@@ -87,7 +87,7 @@ def spectrum():
         axis.set_ylim(-130, 5)
         axis.set_ylabel("dBFS")
     axes[-1].set_xlabel("frequency (MHz)")
-    figure.suptitle("model bench: 4096 conversions of a -0.5 dBFS sine, after trim", fontsize=9)
+    figure.suptitle("model bench: 4096 conversions of a -0.5 dBFS sine, after trim, DC left out", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "spectrum.png", dpi=90)
 
