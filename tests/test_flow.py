@@ -133,7 +133,7 @@ def kit():
 
 def convert(kit, verilog=None, spef=None, placed=None, ports="clk d q qb"):
     module = flow_to_spice.Module(verilog if verilog is not None else case("flow_netlist.v"))
-    caps = flow_to_spice.read_spef(spef if spef is not None else case("flow_netlist.spef"))
+    caps = flow_to_spice.read_spef(spef if spef is not None else case("flow_netlist_parasitics.txt"))
     return flow_to_spice.convert(module, caps, *kit, ports.split(), placed)
 
 
@@ -168,7 +168,7 @@ def test_extracted_capacitance_in_femtofarads(kit):
 
 
 def test_femtofarad_spef_scales_by_a_thousand():
-    text = case("flow_netlist.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = case("flow_netlist_parasitics.txt").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     assert flow_to_spice.read_spef(text)["clknet_0_clk_n"] == pytest.approx(6.4e-18)
 
 
@@ -211,7 +211,7 @@ def test_bad_netlists_fail(kit, old, new):
     ("*C_UNIT 1 PF", "*C_UNIT 1 NF"),
 ])
 def test_bad_parasitics_fail(kit, old, new):
-    text = case("flow_netlist.spef")
+    text = case("flow_netlist_parasitics.txt")
     assert old in text
     with pytest.raises(flow_to_spice.NetlistError):
         convert(kit, spef=text.replace(old, new))
