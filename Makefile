@@ -109,6 +109,27 @@ crossed:
 drift:
 	python3 blocks/tb/crossed.py --drift
 
+# Operating range
+# The production trim on the channel with the extracted core at the 20 points of process, supply
+# and temperature (blocks/tb/range_results.txt), and the core's gain at codes 0, 8 and 15 there
+# (blocks/tb/range_fixed.txt). Run outside CI; range fails when a point misses 2 % of 4 or has no
+# spare code at an end of the trim range.
+.PHONY: range range-fixed
+RANGE_JOBS ?= 6
+range: all
+	python3 blocks/tb/range.py --jobs $(RANGE_JOBS)
+
+range-fixed: all
+	python3 blocks/tb/range.py --fixed --jobs $(RANGE_JOBS)
+
+# Stress
+# Inputs that no sign-off bench uses, at the three corners: a near-Nyquist sine and DC levels in
+# small steps near both ends of the range (blocks/tb/stress_results.txt). Run outside CI.
+.PHONY: stress
+STRESS_JOBS ?= 6
+stress: all
+	python3 blocks/tb/stress.py --jobs $(STRESS_JOBS)
+
 # Flow
 # The sequencer through the stock ORFS flow for ihp-sg13g2, and its routed netlist as a SPICE
 # subcircuit for the power and sleep benches. Every flow output stays under build/flow.

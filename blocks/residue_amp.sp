@@ -21,12 +21,23 @@ xrst_b rst_b rst vdd vss sg13g2_inv_2  $ drives the PMOS reset gates
 xclamp_b clamp_b start done rst vdd vss sg13g2_a21oi_1  $ sources clamped from done to the end of rst
 xclamp clamp clamp_b vdd vss sg13g2_inv_2
 
+* trim holds
+* An unselected trim unit's bottom node is held at vdd while go is low, when the stage node is
+* precharged to vdd too, so the unit starts every amplification empty. Left floating, the node
+* leaked below vss during a long reset and made the first t_amp after it 3.2 % long.
+xrelease0 release0 dly0 go vdd vss sg13g2_or2_1
+xrelease1 release1 dly1 go vdd vss sg13g2_or2_1
+xrelease2 release2 dly2 go vdd vss sg13g2_or2_1
+xrelease3 release3 dly3 go vdd vss sg13g2_or2_1
+
 * PMOS half-pairs
 * Each PMOS has its own tail, so the pair stays pseudo-differential while the tails open.
 xtailp_p spp en_b vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=1 as=1.972p ad=1.972p ps=14.18u pd=14.18u  $ tail switch, full vdd on its gate, wide against the pair
 xtailp_n spn en_b vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=1 as=1.972p ad=1.972p ps=14.18u pd=14.18u  $ tail switch, full vdd on its gate, wide against the pair
 xpp dn inp spn vdd sg13_lv_pmos w=10.7u l=0.5u ng=2 as=3.103p ad=1.551p ps=22.56u pd=11.28u  $ L for 0.1 V drive at vdd/2 at ss, W sets the shared current and the gain
 xpn dp inn spp vdd sg13_lv_pmos w=10.7u l=0.5u ng=2 as=3.103p ad=1.551p ps=22.56u pd=11.28u  $ L for 0.1 V drive at vdd/2 at ss, W sets the shared current and the gain
+xdum_p spp vdd spn vdd sg13_lv_pmos w=5.35u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0  $ off dummies between the halves' source groups, a finger wide; diffusions counted in the pair
+xdum_s spp vdd spp vdd sg13_lv_pmos w=2.675u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0  $ off dummy between the two groups of xpn, a finger wide
 
 * NMOS pair and common-mode pair
 * The common-mode pair senses the drains, so the stop moves only its drain and not the outputs.
@@ -70,59 +81,70 @@ xr_sn sn clamp vcm vss sg13_lv_nmos w=3u l=0.5u ng=1 as=0.87p ad=0.87p ps=6.58u 
 * stage 1
 xpre1 a1 go vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
 xsw1 x1 go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
-xrail1 a1 vdd x1 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
-xpdn1 x1 vss a1 a1 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
-xc1 a1 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the 14 fF of drawn wiring on the node
-xc1_3a a1 t1_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
-xc1_3b a1 t1_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
-xt1_3 t1_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
-xc1_2a a1 t1_2 cap_cmim w=1.96u l=1.96u  $ trim unit of dly2
-xt1_2 t1_2 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
-xc1_1a a1 t1_1 cap_cmim w=1.96u l=1.96u  $ trim unit of dly1
-xt1_1 t1_1 dly1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xrail1 a1 vdd x1 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ rail-gated starve, pair length, widened so heat and the skewed processes move the line as they move the pairs
+xpdn1 x1 vss a1 a1 sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ starve with its gate on vss, pair length, narrowed against the rail-gated NMOS
+xc1 a1 vss cap_cmim w=6.52u l=6.52u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
+xc1_3a a1 t1_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
+xc1_3b a1 t1_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
+xt1_3 t1_3 dly3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ trim switch, scaled with its units
+xh1_3 t1_3 release3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
+xc1_2a a1 t1_2 cap_cmim w=2.47u l=2.47u  $ trim unit of dly2
+xt1_2 t1_2 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
+xh1_2 t1_2 release2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
+xc1_1a a1 t1_1 cap_cmim w=2.47u l=2.47u  $ trim unit of dly1
+xt1_1 t1_1 dly1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
+xh1_1 t1_1 release1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
 xinv1 b1 a1 vdd vss sg13g2_inv_1
 
 * stage 2
 xpre2 a2 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
 xsw2 x2 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
-xrail2 a2 vdd x2 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
-xpdn2 x2 vss a2 a2 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
-xc2 a2 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the 14 fF of drawn wiring on the node
-xc2_3a a2 t2_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
-xc2_3b a2 t2_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
-xt2_3 t2_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
-xc2_2a a2 t2_2 cap_cmim w=1.96u l=1.96u  $ trim unit of dly2
-xt2_2 t2_2 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
-xc2_0a a2 t2_0 cap_cmim w=1.96u l=1.96u  $ trim unit of dly0
-xt2_0 t2_0 dly0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xrail2 a2 vdd x2 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ rail-gated starve, pair length, widened so heat and the skewed processes move the line as they move the pairs
+xpdn2 x2 vss a2 a2 sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ starve with its gate on vss, pair length, narrowed against the rail-gated NMOS
+xc2 a2 vss cap_cmim w=6.52u l=6.52u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
+xc2_3a a2 t2_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
+xc2_3b a2 t2_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
+xt2_3 t2_3 dly3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ trim switch, scaled with its units
+xh2_3 t2_3 release3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
+xc2_2a a2 t2_2 cap_cmim w=2.47u l=2.47u  $ trim unit of dly2
+xt2_2 t2_2 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
+xh2_2 t2_2 release2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
+xc2_0a a2 t2_0 cap_cmim w=2.47u l=2.47u  $ trim unit of dly0
+xt2_0 t2_0 dly0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
+xh2_0 t2_0 release0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
 xinv2 b2 a2 vdd vss sg13g2_inv_1
 
 * stage 3
 xpre3 a3 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
 xsw3 x3 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
-xrail3 a3 vdd x3 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
-xpdn3 x3 vss a3 a3 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
-xc3 a3 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the 14 fF of drawn wiring on the node
-xc3_3a a3 t3_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
-xc3_3b a3 t3_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
-xt3_3 t3_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
-xc3_2a a3 t3_2 cap_cmim w=1.96u l=1.96u  $ trim unit of dly2
-xt3_2 t3_2 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
-xc3_1a a3 t3_1 cap_cmim w=1.96u l=1.96u  $ trim unit of dly1
-xt3_1 t3_1 dly1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xrail3 a3 vdd x3 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ rail-gated starve, pair length, widened so heat and the skewed processes move the line as they move the pairs
+xpdn3 x3 vss a3 a3 sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ starve with its gate on vss, pair length, narrowed against the rail-gated NMOS
+xc3 a3 vss cap_cmim w=6.52u l=6.52u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
+xc3_3a a3 t3_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
+xc3_3b a3 t3_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
+xt3_3 t3_3 dly3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ trim switch, scaled with its units
+xh3_3 t3_3 release3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
+xc3_2a a3 t3_2 cap_cmim w=2.47u l=2.47u  $ trim unit of dly2
+xt3_2 t3_2 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
+xh3_2 t3_2 release2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
+xc3_1a a3 t3_1 cap_cmim w=2.47u l=2.47u  $ trim unit of dly1
+xt3_1 t3_1 dly1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
+xh3_1 t3_1 release1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
 xinv3 b3 a3 vdd vss sg13g2_inv_1
 
 * stage 4
 xpre4 a4 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
 xsw4 x4 b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
-xrail4 a4 vdd x4 vss sg13_lv_nmos w=0.2u l=0.5u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u  $ rail-gated starve, pair length
-xpdn4 x4 vss a4 a4 sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ starve with its gate on vss, pair length
-xc4 a4 vss cap_cmim w=5.95u l=5.95u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the 14 fF of drawn wiring on the node
-xc4_3a a4 t4_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
-xc4_3b a4 t4_3 cap_cmim w=1.96u l=1.96u  $ trim unit of dly3
-xt4_3 t4_3 dly3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ trim switch, scaled with its units
-xc4_2a a4 t4_2 cap_cmim w=1.96u l=1.96u  $ trim unit of dly2
-xt4_2 t4_2 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ trim switch, scaled with its units
+xrail4 a4 vdd x4 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ rail-gated starve, pair length, widened so heat and the skewed processes move the line as they move the pairs
+xpdn4 x4 vss a4 a4 sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ starve with its gate on vss, pair length, narrowed against the rail-gated NMOS
+xc4 a4 vss cap_cmim w=6.52u l=6.52u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
+xc4_3a a4 t4_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
+xc4_3b a4 t4_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
+xt4_3 t4_3 dly3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ trim switch, scaled with its units
+xh4_3 t4_3 release3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
+xc4_2a a4 t4_2 cap_cmim w=2.47u l=2.47u  $ trim unit of dly2
+xt4_2 t4_2 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
+xh4_2 t4_2 release2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
 xinv4 b4 a4 vdd vss sg13g2_inv_1
 xdone done b4 vdd vss sg13g2_buf_2  $ drives the enable logic
 

@@ -187,3 +187,133 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
      - minor
      - ``test`` is registered at the start of each conversion.
      - ``tests/rtl`` and the ``logic`` bench around the model, which raises and drops ``test`` inside conversions and checks every output against its own reference.
+
+Review of the built specification
+---------------------------------
+
+The landing that met every locked row was read as a design review: the residue amplifier and its drawn core, the real-number model and its block runs, the sequencer, its benches and its timing constraints. Its findings changed the plan again (operating range, interface, calibration on wake-up, clock gating). E1 to E5, E17 and E19 to E23 belong to the next revision of the sequencer, and E6 to E10 to the next revision of the model. They are not built yet and stand in ``signoff/pending`` under ``review_sequencer`` and ``review_model``. The rows built so far name the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - ``en`` clears ``dout`` and ``dvalid`` asynchronously, so a receiver can take ``dvalid`` high with a partly cleared word, and ``en`` falling while ``clk`` is high gives the clock gate an early edge that can load a runt ``dvalid``.
+     - serious
+     - Not built yet (sequencer). ``dout`` is to be cleared by ``rst_n`` only and hold its code while ``en`` is low, without a gate on the free clock.
+     - Pending: ``logic`` with a receiver model and ``en`` moved at any phase.
+   * - E2
+     - Each decision goes into a flip-flop and its complement. A decision that resolves inside the capture window can leave the two DAC halves disagreeing, up to 64 LSB for f1.
+     - serious
+     - Not built yet (sequencer). One flip-flop per decision and a decided flag per bit, with the decision budget set from the comparators' regeneration time constant at the slow corner.
+     - Pending: comparator benches print the time constant, the datasheet the error rate.
+   * - E3
+     - The logic bench runs the model with ideal parameters, so the redundant correction and the fine codes near both ends are never checked.
+     - moderate
+     - Not built yet (sequencer). ``ccmp`` is to be flipped at chosen coarse decisions.
+     - Pending: ``logic``.
+   * - E4
+     - The reset test samples the outputs 1 ns after each clock edge over one reset, never lowers ``en`` and never enters test mode.
+     - minor
+     - Not built yet (sequencer).
+     - Pending: ``logic`` (reset test).
+   * - E5
+     - ``dout`` and ``dvalid`` have no output delay in the timing constraints.
+     - minor
+     - Not built yet (sequencer). Output delays from the receiver's setup and the clock skew.
+     - Pending: ``flow``.
+   * - E6
+     - The model's sampler is ideal, and every transistor bench drives DC, so nothing shows the channel at Nyquist.
+     - serious
+     - Not built yet (model). A sampler block run in ``model`` and a transistor sine record beside the model. The stress runs below convert a near-Nyquist sine on the transistor channel, but only to show that the run completes.
+     - Pending: ``model``; the transistor sine record.
+   * - E7
+     - One noise seed and one mismatch draw decide the ``sndr`` row at each corner.
+     - serious
+     - Not built yet (model).
+     - Pending: ``model``.
+   * - E8
+     - ``agree`` compares the chord gain at code 8, to which the model was fitted in the same run.
+     - moderate
+     - Not built yet (model).
+     - Pending: ``agree``.
+   * - E9
+     - The amplifier block run takes its residues in ascending order, so memory is folded into the fitted gain.
+     - moderate
+     - Not built yet (model).
+     - Pending: ``model``.
+   * - E10
+     - Comparator offsets come from matched devices, the block decks copy the analog top's buffers, and decision delays are typed in.
+     - minor
+     - Not built yet (model).
+     - Pending: ``model``.
+   * - E11
+     - The skewed process corners sf and fs were never run, although the drain common mode settles where the NMOS and PMOS currents balance.
+     - serious
+     - sf and fs at 1.08 V and 1.32 V, at both temperatures, in the operating-range runs, and the amplifier's block bench at four sf and fs crossings, which prints its chord linearity and drain common mode. At sf, 1.08 V, -20 C the +-75 mV chord is 7.9 % above the +-25 mV chord and the drain-switch drop reaches 41 to 43 mV at both sf crossings (block bench, extracted core before the trim range was widened). These stand in ``signoff/pending``.
+     - ``make range``; ``residue_amp_tb`` in ``make crossed``.
+   * - E12
+     - The trim range ended at ff, 1.08 V, 85 C (code 15, the last, for 3.950), with nothing left for mismatch.
+     - serious
+     - The gain at a fixed code was tabulated over the 20 points first (22.8 % spread at code 8 against about 20 % from code 0 to 15). The delay line now starves through a wider rail-gated NMOS (0.3 um) and a narrower PMOS (0.4 um), which follow the pairs over heat and the skewed processes, and its trim units are 2.47 um squares, so codes 1 to 14 span the operating range. Three attempts are recorded in ``doc/attempts/trim_range.rst``.
+     - ``make range`` (``blocks/tb/range_results.txt``, ``blocks/tb/range_fixed.txt``).
+   * - E13
+     - The schematic delay line lacked the wiring that its MIM loads were sized with, so its block benches ran about 15 % fast, and t_amp at code 15 of the extracted core at ss, 1.08 V was not shown.
+     - moderate
+     - ``delay_line_tb`` takes wire estimates from the extracted core (``--at wire=1``). t_amp at code 15 on the extracted core at ss, 1.08 V is printed at -20 C and 85 C against the 12.5 ns window.
+     - ``signoff sim blocks/tb/delay_slow.toml delay_line_tb``; ``make range-fixed``.
+   * - E14
+     - The PMOS half-pairs sat in separate actives, there was no guard ring, and ``dn`` ran beside ``sn`` where ``dp`` did not, so the twins differed by 1.7 to 1.8 fF.
+     - moderate
+     - The PMOS pair is one active, A-B-B-A, with off dummies between the source groups. A p+ ring to ``vss`` surrounds the NMOS pair and an n+ ring to ``vdd`` the PMOS pair, the delay line starts 5 um past the amplifier's taps, and ``sn`` runs between ``dn`` and ``dp``. The twins now differ by 0.13 fF (drains), 0.39 fF (outputs) and 0.26 fF (inputs). The PMOS sources still differ by 0.94 fF, against 0.44 fF before, and stand in ``signoff/pending``.
+     - ``core_gain`` prints the extracted capacitance of each twin net (``benches/core_caps.py``); LVS of the drawn core.
+   * - E15
+     - ``core_gain`` held the core in reset in cycles 19 and 0 to 3, and unselected trim nodes leaked to below ``vss`` during a long reset, so the first t_amp after reset ran 3.2 % long.
+     - minor
+     - ``core_gain`` runs four conversions with the sequencer's reset timing and prints the first pair's gain beside a later pair's. Each unselected trim node is held at ``vdd`` while ``go`` is low by a small PMOS, gated by the OR of its trim bit and ``go``.
+     - ``core_gain`` (``gain_first`` against ``gain``); ``enable``.
+   * - E16
+     - No document gave the channel's total input-referred noise.
+     - minor
+     - ``model`` prints a thermal estimate from the block runs' ``.noise`` figures: sampling kT/C on both plates, the amplifier with the fine reset, and the fine comparator referred through the residue gain.
+     - ``model`` (``noise_total_uv``); the datasheet.
+   * - E17
+     - The routed sequencer draws 426 uW of the channel's 496 uW, since every register sees every clock edge.
+     - moderate
+     - Not built yet (sequencer). Integrated clock gates behind the input NAND.
+     - Pending: ``power``.
+   * - E18
+     - Channel runs with inputs that no bench used stopped with "Timestep too small", while the d_cosim bridge that drives ``cmpf`` rang at +-100 uA from step to step, and the delay line's off trim nodes floated to -0.18 to -0.27 V.
+     - serious
+     - A 1 kohm resistor between each bridge output and its net damps the ringing, and the off trim nodes are held (E15). A stress run converts a near-Nyquist sine and DC levels in 3 mV steps near both ends of the range at the three corners.
+     - Every channel bench; ``make stress`` (``blocks/tb/stress_results.txt``).
+   * - E19
+     - A calibration search by bisection lands anywhere from -1.56 % to +1.25 % of the crossing, and its first pair after wake-up reads high.
+     - serious
+     - Not built yet (sequencer). The calibration is to run the production rule itself.
+     - Pending: ``logic``, the model's calibration over offsets.
+   * - E20
+     - At a fixed code the gain spreads by 17 to 24 % over the operating range, more than four bits of a 1.2 % step cover.
+     - serious
+     - See E12. The step is now 1.2 to 1.8 % a code, which covers the spread with a spare code at each end but leaves the trim coarser than the 1.2 % that the SNDR stretch wants. A fifth, finer bit driven by the calibration register belongs to the sequencer's revision.
+     - ``make range``; the fifth bit is pending.
+   * - E21
+     - ``cal`` moving while ``en`` is high can put the register's reset code on the delay line, switch trim capacitors during integration and hand the radio test words as data.
+     - serious
+     - Not built yet (sequencer).
+     - Pending: ``logic`` with ``cal`` moved at every phase.
+   * - E22
+     - The internal short must settle the coarse top plates from a rail within the 15 ns track.
+     - serious
+     - Not built yet (sequencer and sampler).
+     - Pending: ``testmode`` with the internal short.
+   * - E23
+     - One flip-flop and its complement has no rest state, so an undecided bit acts as a 0 decision.
+     - serious
+     - Not built yet (sequencer). A decided flag per bit.
+     - Pending: ``testmode``, ``gain``, ``logic``.

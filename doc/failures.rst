@@ -91,3 +91,24 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
    * - The channel drew 0.6204 mW at typical, over its 0.6 mW row (``power`` in the clean-clone CI run of commit a97fbbf, routed netlist).
      - To shorten the ``fcmp`` paths, the slot of each fine decision and the clear on the load edge had been registered a cycle ahead. Those eight flip-flops and the clock buffers that they needed added about 100 uW (OpenROAD's power report of the routed netlist at typical, 457 against 361 uW for the sequencer).
      - The slots are decoded from the cycle counter instead, and the stronger buffer on ``fcmp`` makes up the time.
+   * - After the trim holds were drawn, t_amp at code 8 ran 3.6 % long (5.490 against 5.299 ns at typical) and the trim step fell from 1.32 to 1.22 % a code (``core_gain``, extracted core, design run).
+     - The hold routing put about 3 fF more on each trim node and 1.2 fF on each stage node, through trim-node tracks laid side by side and longer spines.
+     - Each trim node got a lane of its own, away from its neighbours and from the stage node, and the fixed MIM went from 5.95 to 5.675 um and the trim unit from 1.96 to 2.015 um. t_amp at codes 0, 8 and 15 is back within 0.5 % of the earlier core.
+   * - The first guard rings failed DRC with 12 Metal1 notches (M1.b) at their corners (``signoff run signoff/residue_amp.toml``, design run).
+     - The side strips of Metal1 stopped short of each other at the corners.
+     - The vertical sides run through the corners.
+   * - LVS counted 68 PMOS devices in the layout against 67 in the schematic after the PMOS pair was drawn in one active (``signoff run signoff/residue_amp.toml``, design run).
+     - The dummy between the two source groups of ``xpn`` has source and drain both on ``spp`` and its gate on ``vdd``, which LVS does not drop as a shorted dummy.
+     - The schematic carries that dummy as ``xdum_s``, beside ``xdum_p`` between the halves.
+   * - ``delay_line_tb`` found no operating point on the redrawn extracted core at the slow corner, code 1, and on the schematic with its wire estimates ("Transient op failed, timestep too small").
+     - The delay line's precharged nodes and its new hold devices gave Newton no starting point it could converge from. The earlier core did find one.
+     - The testbench starts from ``uic`` with 10 ns of settling before ``amp_go`` and delays its measure past it. Its figures agree with the earlier operating-point run within 0.1 %.
+   * - With the trim holds in the core, the ``gain`` bench at the fast corner stopped with "the test-mode gain does not rise with the delay code" (``gain`` at fast, design run). The trim conversions at codes 9 to 13 read fine codes of 96 and 159 at every code.
+     - The step at the fast corner was only about 0.7 % a code in the channel (test-mode gain 3.877 at code 8 and 4.018 at code 13, ``testmode`` at fast from reset at each code), so across the four steps of the five trim codes each fine code moves by about one count, and the fitted slope came out zero. The holds had not changed the core's step, and the same conversions at typical moved by one count.
+     - A wider trim range (trim units of 2.47 um, switches scaled, starving NMOS 0.3 um and PMOS 0.4 um wide), which also covers the operating range. The step at ff, 1.32 V, 85 C is now about 1.2 % a code (``core_gain`` at codes 8 and 13, extracted core).
+   * - The fixed MIM of the widened delay line, sized on the schematic, left the extracted core 8 to 10 % above the schematic (sf, 1.08 V, -20 C at code 15: 4.275 against 3.968), so fs, 1.32 V, -20 C read 4.12 at code 1 and had no spare code (``core_gain`` over the operating range, design runs).
+     - The drawn stage nodes carry 15.5 to 17.1 fF of wiring, which the schematic leaves out, and the delay line's wiring also sets how far an unselected unit still loads its node.
+     - The fixed MIM was sized on the extracted core, from a straight line through codes 0 and 15 at the extreme points: 6.52 um against 6.69 um.
+   * - A near-Nyquist sine of 13 cycles in 32 conversions stopped at the slow corner with "Timestep too small" in conversion 34, inside the fine search, after 550,666 Newton iterations against about 340,000 for a whole completed run (``stress_sine`` at slow, extracted core of the earlier landing).
+     - The d_cosim ``dac_bridge`` outputs are ideal sources on pure capacitance, and trapezoidal integration left their currents changing sign at every step long after each edge. A test-mode run at typical showed the ``cmpf`` bridge current flipping sign at 1,206 of 3,687 steps away from the edges, up to 134 uA.
+     - Each bridge output drives its net through 1 kohm, about the output resistance of a kit X1 cell, which adds about 10 ps to an edge into a buffer input and its wire. The ringing falls to 27 nA, the output words, coarse sums and readings of ``testmode`` at three corners and of ``gain`` at typical are unchanged, and the probed gains move by 0.06 to 0.14 %. Trapezoidal integration with ``xmu=0.45`` damped the ringing to 5.1 uA but moved the probed gain by -0.77 % and the reading by one count, so it was not kept.

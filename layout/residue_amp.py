@@ -154,14 +154,16 @@ class Block:
         return errors
 
 
-def mos(block, kind, x, y, w, l, gates, diffs, channels, gate_down=True):
+def mos(block, kind, x, y, w, l, gates, diffs, channels, gate_down=True, tie=None, strap_ends=False):
     """MOS fingers from left to right, the gate-side active edge at y.
 
     gates holds the net of each finger and diffs the net of each diffusion, so fingers of
     several devices (and shorted dummies) share one active. Consecutive fingers on one gate
     net share a contact bar. S/D rise away from the gates to channels[1], gates to channels[0].
     A gate on the net of the outer diffusion beside it is tied to it by Metal1 (a shorted dummy).
-    Returns the right end of the active.
+    tie = (net, distance) straps gates on that net by Metal1 to a guard ring that far beyond the
+    gate-side active edge. strap_ends joins an end diffusion to its neighbour on the same net by
+    Metal1 in place of a riser of its own. Returns the right end of the active.
     """
     s = -1 if not gate_down else 1
     w_drawn = max(w, 0.30)
@@ -213,7 +215,9 @@ def mos(block, kind, x, y, w, l, gates, diffs, channels, gate_down=True):
             outer = 0
         if last_finger == len(gates) - 1 and diffs[-1] == net:
             outer = len(gates)
-        if outer is not None:
+        if tie and net == tie[0]:
+            rect(METAL1, x_mid - 0.11, -tie[1], x_mid + 0.11, -GATE_PAD[0], net)
+        elif outer is not None:
             xo = sd_x[outer]
             rect(METAL1, xo - 0.11, -GATE_PAD[1], xo + 0.11, 0.2, net)
             rect(METAL1, min(xo, x_mid), -GATE_PAD[1], max(xo, x_mid), -GATE_PAD[0], net)
@@ -228,6 +232,10 @@ def mos(block, kind, x, y, w, l, gates, diffs, channels, gate_down=True):
             y0 = first + k * CONT_PITCH
             rect(CONT, xc - 0.08, y0, xc + 0.08, y0 + CONT_SIZE)
         rect(METAL1, xc - 0.11, 0.02, xc + 0.11, w_drawn + 0.2, net)
+        end = {0: 1, len(diffs) - 1: len(diffs) - 2}.get(i)
+        if strap_ends and end is not None and diffs[end] == net:
+            rect(METAL1, min(xc, sd_x[end]) - 0.11, w_drawn + 0.02, max(xc, sd_x[end]) + 0.11, w_drawn + 0.2, net)
+            continue
         y_via = y + s * (w_drawn + 0.055)
         block.via1(xc, y_via, net, m1=(0.22, 0.29))
         block.riser(net, xc, y_via, channels[1], via1=False)
@@ -254,6 +262,27 @@ def tap(block, kind, x, y, net, channel, up=True, height=0.6):
     block.via1(x + 0.15, y_via, net, m1=(0.22, 0.29))
     block.riser(net, x + 0.15, y_via, channel, via1=False)
     return x + 0.3
+
+
+def ring(block, kind, x0, y0, x1, y1, net):
+    """Guard ring of one contact row around (x0, y0, x1, y1), its active 0.3 um wide."""
+    sides = [(x0 - 0.3, y0 - 0.3, x1 + 0.3, y0), (x0 - 0.3, y1, x1 + 0.3, y1 + 0.3),
+             (x0 - 0.3, y0, x0, y1), (x1, y0, x1 + 0.3, y1)]
+    for u0, v0, u1, v1 in sides:
+        block.box(ACTIV, u0, v0, u1, v1)
+        horizontal = u1 - u0 > v1 - v0
+        reach = 0 if horizontal else 0.3
+        block.box(METAL1, u0 + 0.04, v0 + 0.04 - reach, u1 - 0.04, v1 - 0.04 + reach, net)
+        if kind == "p":
+            block.box(PSD, u0 - 0.1, v0 - 0.1, u1 + 0.1, v1 + 0.1)
+        length = (u1 - u0) if horizontal else (v1 - v0)
+        count = int((length - 0.3 + 0.18) / CONT_PITCH + 1e-6)
+        first = (length - count * CONT_SIZE - (count - 1) * 0.18) / 2
+        for k in range(count):
+            if horizontal:
+                block.box(CONT, u0 + first + k * CONT_PITCH, v0 + 0.07, u0 + first + k * CONT_PITCH + CONT_SIZE, v1 - 0.07)
+            else:
+                block.box(CONT, u0 + 0.07, v0 + first + k * CONT_PITCH, u1 - 0.07, v0 + first + k * CONT_PITCH + CONT_SIZE)
 
 
 def stdcell(block, library, name, x, y, pins):
@@ -374,26 +403,32 @@ def draw(library, devices):
     max_p = max(size(d)[0] for d in devices if devices[d][3] == "sg13_lv_pmos")
 
     # channels and rows from the bottom up
-    c0_top = b.channel("c0", 0.0, [
-        "inp dly3", "rst", "inn dly2", "clamp dly1", "dn dly0", "en", "dp go b1 b2 b3", "sw vdd",
-        "sw_b"])
-    r1_top = snap(c0_top + 0.7 + 0.48 + max_n)
     # NMOS and PMOS rise to channels of their own, so their Metal2 risers never meet. Each
-    # side's track has a neighbour of the same kind as its twin's.
-    c1_middle = b.channel("c1n", r1_top + 0.4, [
-        "spn t1_3 t2_3 t3_3 t4_3", "vss", "spp t1_2 t2_2 t3_2 t4_2", "sn", "dn", "tn",
-        "dp x1 x2 x3 x4", "t1_1 t2_0 t3_1", "outn", "vcm", "outp", "a1 a2 a3 a4"])
+    # side's track has a neighbour of the same kind as its twin's over the amplifier, and an
+    # empty lane stands where the twin's neighbour has no counterpart. sn runs between dn and dp.
+    # The trim nodes keep off each other's lanes and the stage node's, since any coupling
+    # between them changes the weight of a trim bit with the others' state.
+    c0_top = b.channel("c0", 0.0, [
+        "inp dly3", "rst", "inn dly2", "dly1", "clamp", "", "dn dly0", "en", "dp go b1 b2 b3", "",
+        "sw vdd", "sw_b"])
+    r1_top = snap(c0_top + 0.7 + 0.48 + max_n)
+    c1_middle = b.channel("c1n", r1_top + 0.9, [
+        "spn t1_3 t2_3 t3_3 t4_3", "vss", "spp t1_2 t2_2 t3_2 t4_2", "", "outn", "", "dn", "sn",
+        "dp x1 x2 x3 x4", "t1_1 t2_0 t3_1", "outp", "a1 a2 a3 a4", "vcm", "tn"])
     c1_top = b.channel("c1p", c1_middle - 0.1, [
-        "a1 a2 a3 a4", "outn", "vcm", "outp", "x1 x2 x3 x4", "dn", "spn", "vdd", "spp", "dp"])
-    r2_bottom = snap(c1_top + 0.5)
+        "a1 a2 a3 a4", "outn", "vcm t1_3 t2_3 t3_3 t4_3", "outp", "x1 x2 x3 x4", "dn", "spn", "vdd",
+        "spp", "dp t1_2 t2_2 t3_2 t4_2", "", "t1_1 t2_0 t3_1"])
+    r2_bottom = snap(c1_top + 1.1)
     r2_top = snap(r2_bottom + max_p + 0.48)
     c2_middle = b.channel("c2p", r2_top + 0.2, [
-        "inp", "vss", "inn", "rst_b", "en_b", "sw", "sw_b", "go b2", "b1 b3"])
+        "inp release0", "vss", "inn release1", "", "rst_b release2", "en_b release3", "sw", "sw_b",
+        "go b2", "b1 b3"])
     c2_top = b.channel("c2", c2_middle - 0.1, [
-        "rst_b", "en_b", "sw", "sw_b", "go b2 b4", "b1 b3", "go_b", "a1 a2 a3 a4", "go1",
-        "done_b", "hold1", "hold", "en", "rst", "amp_go", "clamp", "done"])
+        "rst_b dly0", "en_b dly1", "sw dly2", "sw_b dly3", "go b2 b4", "b1 b3", "go_b",
+        "a1 a2 a3 a4", "go1 release0", "done_b release1", "hold1 release2", "hold release3", "en", "rst",
+        "amp_go", "clamp", "done"])
     y_cells = snap(c2_top + 0.5)
-    b.channel("c3", y_cells + 4.2, ["start", "clamp_b"])
+    b.channel("c3", y_cells + 4.2, ["start go", "clamp_b"])
 
     def nmos(x, w, l, gates, diffs, **options):
         return mos(b, "n", x, r1_top - max(w, 0.3), w, l, gates, diffs, ("c0", "c1n"), **options)
@@ -402,11 +437,21 @@ def draw(library, devices):
         return mos(b, "p", x, r2_bottom + max(w, 0.3), w, l, gates, diffs, ("c2p", "c1p"),
                    gate_down=False, **options)
 
-    def ptap(x):
-        return tap(b, "p", x, r1_top - 0.6, "vss", "c1n")
+    def ptap(x, height=0.6):
+        return tap(b, "p", x, r1_top - height, "vss", "c1n", height=height)
 
-    def ntap(x, net):
-        return tap(b, "n", x, r2_bottom + 0.6, net, "c1p", up=False)
+    def ntap(x, net, height=0.6):
+        return tap(b, "n", x, r2_bottom + height, net, "c1p", up=False, height=height)
+
+    def guard(kind, x0, x1, y_gate, y_sd, net, channel, gate_down):
+        """Ring around one pair: 0.7 um beyond its gate contacts, 0.45 um beyond its S/D pads."""
+        s = 1 if gate_down else -1
+        ys = sorted((y_gate - s * 0.7, y_sd + s * 0.45))
+        ring(b, kind, x0 - 0.6, ys[0], x1 + 0.6, ys[1], net)
+        y_via = y_sd + s * 0.6
+        for x in (x0 - 0.75, x1 + 0.75):
+            b.via1(x, y_via, net, m1=(0.22, 0.29))
+            b.riser(net, x, y_via, channel, via1=False)
 
     def twins(draw_row, start, center, parts):
         """Devices from start outwards to the left, and their mirror images to the right of center."""
@@ -430,58 +475,62 @@ def draw(library, devices):
     pair_n = (w, l, ["sn", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "sn"],
               ["sn", "sn", "dn", "sn", "dp", "sn", "dp", "sn", "dn", "sn", "sn"])
     half = mos_width(w, l, 10) / 2
-    x = nmos(center - half, *pair_n) + gap
+    x = nmos(center - half, *pair_n) + gap + 0.9
+    guard("p", center - half, center + half, r1_top - w, r1_top + 0.2, "vss", "c1n", True)
     right = row(nmos, x, [fingers("xtailn", "en", "tn", "sn"), fingers("xr_sn", "clamp", "sn", "vcm"),
                           fingers("xeqd_n", "sw_b", "dp", "dn")])
     w, l = size("xcmp")
-    x = center - half - gap - mos_width(w, l, 6)
+    x = center - half - gap - 0.9 - mos_width(w, l, 6)
     nmos(x, w, l, ["vss", "dp", "dn", "dn", "dp", "vss"], ["vss", "vss", "tn", "vss", "tn", "vss", "vss"])
     for device in (fingers("xeq", "rst", "outn", "outp"), fingers("xeqs_n", "sw_b", "spn", "spp")):
         x -= gap + mos_width(device[0], device[1], len(device[2]))
         nmos(x, *device)
     edge_n = max(center - x, right - center) + tap_gap
-    ptap(center - edge_n - 0.3)
-    ptap(center + edge_n)
+    ptap(center - edge_n - 0.3, 1.2)
+    ptap(center + edge_n, 1.2)
     x = twins(nmos, center - edge_n - 0.3 - tap_gap, center, [
         twin("xr_spn", ("clamp", "vcm", "spn"), "xr_spp", ("clamp", "vcm", "spp")),
         twin("xswn_n", ("sw", "outn", "dn"), "xswn_p", ("sw", "outp", "dp")),
         twin("xr_dn", ("rst", "vcm", "dn"), "xr_dp", ("rst", "vcm", "dp")),
         twin("xrn_outn", ("rst", "vcm", "outn"), "xrn_outp", ("rst", "vcm", "outp"))])
     x_left = x - tap_gap - 0.3
-    ptap(x_left)
-    x_amp_end = ptap(2 * center - x + tap_gap)
+    ptap(x_left, 1.2)
+    x_amp_end = ptap(2 * center - x + tap_gap, 1.2)
 
-    # row 2, PMOS in one vdd well: the half-pairs as A-B-A islands, the sides mirrored
+    # row 2, PMOS in one vdd well, the sides mirrored. The half-pairs share one active as
+    # A-B-B-A, and an off dummy with its gate on the ring's vdd stands between the source groups.
+    # Each half then has four source columns with a riser each, so spn and spp see the same wiring.
     w, l = size("xpp")
-    island_a = mos_width(w, l, 4)
-    island_b = mos_width(w, l, 6)
-    x = center - island_b / 2
-    pmos(x, w, l, ["spp", "inn", "inn", "inn", "inn", "spp"], ["spp", "spp", "dp", "spp", "dp", "spp", "spp"])
-    x_a = x - gap - island_a
-    pmos(x_a, w, l, ["spn", "inp", "inp", "spn"], ["spn", "spn", "dn", "spn", "spn"])
-    pmos(2 * center - x_a - island_a, w, l, ["spn", "inp", "inp", "spn"], ["spn", "spn", "dn", "spn", "spn"])
+    pair_p = (w, l, ["spn", "inp", "inp", "vdd", "inn", "inn", "vdd", "inn", "inn", "vdd", "inp", "inp", "spn"],
+              ["spn", "spn", "dn", "spn", "spp", "dp", "spp", "spp", "dp", "spp", "spn", "dn", "spn", "spn"])
+    half_p = mos_width(w, l, 13) / 2
+    x_a = center - half_p
+    pmos(x_a, *pair_p, tie=("vdd", 0.85), strap_ends=True)
+    guard("n", x_a, center + half_p, r2_bottom + w, r2_bottom - 0.2, "vdd", "c1p", False)
     device = fingers("xeqd_p", "sw", "dn", "dp")
-    x = x_a - gap - mos_width(device[0], device[1], len(device[2]))
+    x = x_a - gap - 0.9 - mos_width(device[0], device[1], len(device[2]))
     pmos(x, *device)
     device = fingers("xeqs_p", "sw", "spp", "spn")
-    pmos(2 * center - x_a + gap, *device)
+    pmos(center + half_p + gap + 0.9, *device)
     x -= tap_gap + 0.3
-    ntap(x, "vdd")
-    ntap(2 * center - x - 0.3, "vdd")
+    ntap(x, "vdd", 1.2)
+    ntap(2 * center - x - 0.3, "vdd", 1.2)
     x = twins(pmos, x - tap_gap, center, [
         twin("xtailp_n", ("en_b", "vdd", "spn"), "xtailp_p", ("en_b", "vdd", "spp")),
         twin("xswp_n", ("sw_b", "outn", "dn"), "xswp_p", ("sw_b", "outp", "dp")),
         twin("xrp_outn", ("rst_b", "vcm", "outn"), "xrp_outp", ("rst_b", "vcm", "outp"))])
     x = min(x - tap_gap - 0.3, x_left)
-    ntap(x, "vdd")
-    x_end = ntap(2 * center - x - 0.3, "vdd")
+    ntap(x, "vdd", 1.2)
+    x_end = ntap(2 * center - x - 0.3, "vdd", 1.2)
     wells = [(x - 0.4, x_end + 0.4)]
     x_amp_end = max(x_amp_end, x_end)
     x_left = min(x_left, x)
 
     # delay line, one column a stage
-    x_delay = x_amp_end + 2.6
-    stage_pitch = 9.4
+    # The delay line starts 5 um past the amplifier's last taps, so the taps see no
+    # switching stage beside them.
+    x_delay = x_amp_end + 5.0
+    stage_pitch = 11.4
     gates = ["go", "b1", "b2", "b3"]
     for k in range(1, 5):
         x0 = x_delay + (k - 1) * stage_pitch
@@ -497,12 +546,17 @@ def draw(library, devices):
         wells.append((x0, x + 0.4))
         x += 0.4 + 1.8 + 0.4
         well_start = x - 0.4
-        x = pmos(x, *size(f"xpre{k}"), [g], [a, "vdd"]) + tap_gap
+
+        # precharge and trim holds, two devices to an active on a shared vdd source
+        holds = [(f"xh{k}_{code[-1]}", f"release{code[-1]}", node) for code, node, switch, units in trims[k]]
+        names, releases, nodes = zip(*holds)
+        x = pmos(x, *size(f"xpre{k}"), [g, releases[0]], [a, "vdd", nodes[0]]) + gap
+        x = pmos(x, *size(names[1]), list(releases[1:]), [nodes[1], "vdd", *nodes[2:]]) + tap_gap
         x = ntap(x, "vdd")
         wells.append((well_start, x + 0.4))
-    x_right = x_delay + 3 * stage_pitch + 7.6
+    x_right = x_delay + 3 * stage_pitch + 9.6
     for x0, x1 in wells:
-        b.box(NWELL, x0, r2_bottom - 0.5, x1, r2_top + 0.1)
+        b.box(NWELL, x0, r2_bottom - 1.3, x1, r2_top + 0.1)
 
     # logic and delay inverters in one row of kit cells
     x = x_left + 0.6
@@ -530,6 +584,10 @@ def draw(library, devices):
     for k in range(1, 5):
         x0 = x_delay + (k - 1) * stage_pitch + 4.0
         x = stdcell(b, library, "sg13g2_inv_1", x0, y_cells, {"A": (f"a{k}", "c2"), "Y": (f"b{k}", "c2")})
+        if k == 1:
+            for code in range(4):
+                x = stdcell(b, library, "sg13g2_or2_1", x, y_cells, {
+                    "A": (f"dly{code}", "c2"), "B": ("go", "c3"), "X": (f"release{code}", "c2")})
         if k == 4:
             x = stdcell(b, library, "sg13g2_buf_2", x, y_cells, {"A": ("b4", "c2"), "X": ("done", "c2")})
         cell_runs.append((x0, x))
@@ -557,11 +615,14 @@ def draw(library, devices):
         b.spine(twin, center + offset, ["c1n", "c1p"])
     for k in range(1, 5):
         x0 = x_delay + (k - 1) * stage_pitch
-        b.spine(gates[k - 1], x0 + 0.5, ["c0", "c2p", "c2"])
+        b.spine(gates[k - 1], x0 + 0.5, ["c0", "c2p", "c2", "c3"] if k == 1 else ["c0", "c2p", "c2"])
         b.spine(f"a{k}", x0 + 1.56, ["c1n", "c1p", "c2"])
         b.spine(f"x{k}", x0 + 5.5, ["c1n", "c1p"])
         for i, (code, node, switch, units) in enumerate(trims[k]):
-            b.spine(node, x0 + 2.8 + 0.9 * i, ["c1n"])
+            b.spine(node, x0 + 2.8 + 0.9 * i, ["c1n", "c1p"])
+    for code in range(4):
+        b.spine(f"dly{code}", x_delay + 6.4 + 0.6 * code, ["c0", "c2"])
+        b.spine(f"release{code}", x_delay + 8.8 + 0.6 * code, ["c2p", "c2"])
 
     # Delay capacitors over their own stage: the fixed load below the S/D channels and the
     # trim units above the gate channel, so no plate lies over the stage's own tracks.

@@ -1,6 +1,7 @@
 """python3 -m model.bench: SNDR of the real-number model with parameters from this corner's block runs."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,10 +10,29 @@ from measure import trim as trim_rule
 from measure.records import BenchError
 
 from . import run, spectrum
+from .parameters import BOLTZMANN
 
 RECORD = 4096
 SIGNAL_BIN = 2039
 LEVEL_DBFS = -0.5
+
+
+def thermal_noise(parameters, gain):
+    """Input-referred thermal noise of the channel, in V rms, an estimate from the block runs'
+    .noise figures: sampling kT/C on both top plates, the residue amplifier with the fine reset,
+    and the fine comparator referred back through the residue gain. The coarse comparator's noise
+    is left out, because the redundant decision corrects it."""
+    (temp,), (sample_cap,) = parameters["temp_c"], parameters["sample_cap"]
+    (amplifier,), (comparator,) = parameters["amp_noise"], parameters["fine_comparator_noise"]
+    if gain <= 0 or sample_cap <= 0:
+        raise BenchError("the noise estimate needs a positive gain and sampling capacitance")
+    parts = {
+        "sampling": math.sqrt(2 * BOLTZMANN * (temp + 273.15) / sample_cap),
+        "amplifier": amplifier,
+        "comparator": comparator / gain,
+    }
+    parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return parts
 
 
 def sine_bench(parameters, folder):
@@ -45,6 +65,8 @@ def sine_bench(parameters, folder):
         "".join(f"{frequency:.6e} {level:.3f}\n" for frequency, level in zip(frequencies, levels)))
     (folder / "codes.txt").write_text("".join(f"{index} {code}\n" for index, code in enumerate(codes)))
 
+    gain = run.residue_gain(parameters, code, folder / "model_gain")
+    noise = thermal_noise(parameters, gain)
     return {
         "sndr_db": figures.sndr_db,
         "sfdr_db": figures.sfdr_db,
@@ -54,8 +76,12 @@ def sine_bench(parameters, folder):
         "trim_code": code,
         "gain_read": trim_rule.reading(up.word, down.word),
         "gain_read_first": trimmed.trim.first_reading,
-        "residue_gain": run.residue_gain(parameters, code, folder / "model_gain"),
+        "residue_gain": gain,
         "conversions": len(sine),
+        "noise_sampling_uv": 1e6 * noise["sampling"],
+        "noise_amplifier_uv": 1e6 * noise["amplifier"],
+        "noise_comparator_uv": 1e6 * noise["comparator"],
+        "noise_total_uv": 1e6 * noise["total"],
     }
 
 

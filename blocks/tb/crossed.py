@@ -12,7 +12,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 CONFIG = "blocks/tb/crossed.toml"
 OUT = ROOT / "build" / "crossed"
-CROSSINGS = ["tt_1v08_hot", "tt_1v32_cold", "ff_1v08_cold", "ss_1v32_hot", "tt_cap_wcs", "tt_cap_bcs"]
+CROSSINGS = ["tt_1v08_hot", "tt_1v32_cold", "ff_1v08_cold", "ss_1v32_hot",
+             "sf_1v08_cold", "sf_1v32_hot", "fs_1v08_cold", "fs_1v32_hot", "tt_cap_wcs", "tt_cap_bcs"]
 DRIFT_POINTS = [f"{process}_{point}" for process in ("tt", "ss", "ff")
                 for point in ("1v2", "1v08", "1v32", "cold", "hot")]
 # the figures that go into the table, a few for each bench
@@ -20,6 +21,7 @@ SHOWN = {
     "sampler_tb": ["settle_low_ns", "pedestal_mid_mv", "gate_peak_v", "ox_max_v"],
     "coarse_dac_tb": None,
     "coarse_comparator_tb": None,
+    "residue_amp_tb": ["chord_diff_pct", "drain_cm_offset_mv", "drain_cm_end_offset_mv", "drop_mv"],
     "residue_amp_gain_tb": ["gain50", "tamp_ns"],
     "fine_dac_tb": None,
     "fine_comparator_tb": None,
@@ -85,7 +87,7 @@ def crossed(code, gain_typical):
     lines = ["| Corner | Bench | State | Figures |", "|---|---|---|---|"]
     for corner in CROSSINGS:
         for bench in SHOWN:
-            figures, reason = simulate(bench, corner, code if bench == "residue_amp_gain_tb" else None)
+            figures, reason = simulate(bench, corner, code if bench.startswith("residue_amp") else None)
             if figures is None:
                 lines.append(f"| {corner} | {bench} | fails | {reason} |")
                 continue

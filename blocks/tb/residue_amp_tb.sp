@@ -1,4 +1,4 @@
-* residue_amp_tb: chord gains, memory, drain-switch drop and stop order of the residue amplifier
+* residue_amp_tb: chord gains, memory, drain-switch drop, stop order and drain common mode of the residue amplifier
 
 .include blocks/residue_amp.sp
 .include blocks/sampler.sp
@@ -147,5 +147,24 @@ meas tran dp9 max dropp from=$&t_on9 to=$&t_done9
 meas tran dn9 max dropn from=$&t_on9 to=$&t_done9
 let drop_mv = 1000 * max(max(dp7, dn7), max(dp9, dn9))
 echo "drop_mv = $&drop_mv"
+
+* drains' common mode at +-50 mV
+* The common-mode pair has no vcm reference, so the drains settle where the NMOS and PMOS
+* currents balance. Averaged from the tails closing to their opening, and taken at the end.
+let drain_mid = (v(xdut.dp) + v(xdut.dn)) / 2
+meas tran t_on5 when v(xdut.en) = $&half rise=1 td=550n
+meas tran t_off5 when v(xdut.en) = $&half fall=1 td=550n
+meas tran t_on6 when v(xdut.en) = $&half rise=1 td=650n
+meas tran t_off6 when v(xdut.en) = $&half fall=1 td=650n
+meas tran mid5 avg drain_mid from=$&t_on5 to=$&t_off5
+meas tran mid6 avg drain_mid from=$&t_on6 to=$&t_off6
+meas tran end5 find drain_mid at=$&t_off5
+meas tran end6 find drain_mid at=$&t_off6
+let drain_cm = (mid5 + mid6) / 2
+let drain_cm_offset_mv = 1000 * (drain_cm - half)
+let drain_cm_end_offset_mv = 1000 * ((end5 + end6) / 2 - half)
+echo "drain_cm = $&drain_cm"
+echo "drain_cm_offset_mv = $&drain_cm_offset_mv"
+echo "drain_cm_end_offset_mv = $&drain_cm_end_offset_mv"
 .endc
 .end
