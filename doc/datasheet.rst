@@ -10,7 +10,7 @@ The input is sampled by two bootstrapped NMOS switches directly onto the top pla
 
 The residue amplifier integrates that residue onto the top plates of the fine DAC (128 units of 3.9 fF a side, each half-unit its own MIM capacitor). An NMOS pair and two PMOS half-pairs, each PMOS with its own tail, carry one current, and a common-mode pair with its gates on the pair drains sinks the NMOS side's current so that the drains stay near ``vcm``. The drains reach the fine DAC through switches that close only while the amplifier integrates. When ``amp_go`` rises the switches close first and the tails follow two gate delays later. When the delay line's output rises after t_amp, the tails open first and the switches two gate delays later, so the pairs never join the two fine top plates during the fine conversion. The gain is gm t_amp / C_L. While the switches are open, equalisers join the two drains and the two PMOS sources, and the sources are clamped to ``vcm`` from the end of amplification to the end of the conversion. In cycle 19 the outputs and drains are reset to ``vcm``. Everything then floats through tracking and the coarse decisions, so the pairs neither remember the last conversion nor load the sampling node with a nonlinear charge.
 
-The delay line has four current-starved falling stages. Each stage node discharges through a rail-gated NMOS and a PMOS whose gate is on ``vss`` and whose well is on the node, both 0.5 um long like the pairs. The PMOS sees ``vdd``/2 at the inverter threshold, as the PMOS pair does, and the NMOS keeps the slow corner inside the window. The stage loads are MIM capacitors, so t_amp follows the fine DAC's MIM corner. The 4-bit code ``dly`` adds binary-weighted MIM units, each its own instance, and a larger code gives more gain (about 1.3 % a code, ``residue_amp_gain_tb`` at the three corners, schematic).
+The delay line has four current-starved falling stages. Each stage node discharges through a rail-gated NMOS (0.3 um wide) and a PMOS whose gate is on ``vss`` and whose well is on the node (0.4 um wide), both 0.5 um long like the pairs. The PMOS sees ``vdd``/2 at the inverter threshold, as the PMOS pair does, and the NMOS carries about half the line's current, so that heat and the skewed processes move t_amp as they move the pairs' gm and the slow corner stays inside the window. The stage loads are MIM capacitors, so t_amp follows the fine DAC's MIM corner. The 4-bit code ``dly`` adds binary-weighted MIM units of 2.47 um squares, each its own instance, and a larger code gives more gain. The step is about 1.2 % a code at ff, 1.32 V, 85 C and about 1.8 % at the slow corner, and codes 1 to 14 span the whole operating range (see Operating range). An unselected unit's bottom node is held at ``vdd`` while the line rests, when its stage node is precharged to ``vdd`` too, so every amplification starts from the same charge. It floats while the line runs, so an off unit adds only its small series load.
 
 The fine SAR resolves the amplified residue in eight decisions. The sequencer forms D = 64 C + F - 128, clipped to 0 to 1023, and pulses ``dvalid`` for one clock cycle. One output LSB is 1.5625 mV at the input.
 
@@ -141,38 +141,346 @@ Production trim, as every bench that needs trim runs it (``benches/common/trim.c
 2. Predict the code that gives 4 as 8 + (4/G8 - 1)/0.012, rounded, and run one conversion at each of the five codes centred on it (shifted to stay within 0 to 15), lowest code first. The conversions keep stepping up and down in turn.
 3. Fit F = m + s (a + b (c - c0)) by least squares through the five fine codes, with s = -1 on a step up and +1 on a step down and c0 the middle code. The reading at code c is (a + b (c - c0))/8, the fine offset m drops out as it does within a pair, and the code whose reading is nearest to 4 is kept.
 
-This takes 7 conversions. One count of a single conversion is 1/8 in G (3 %), and the quantisation alone leaves the crossing of 4 uncertain by about 0.4 of a code (one standard deviation, estimated from a uniform quantisation error on five points), against a trim step of 1.2 %. Replayed on the pairs that the earlier rule (a pair at each of the five codes) logged in the clean-clone CI run of commit 6013b54, the single conversions of this rule pick the same code in 12 of the 14 trims and the neighbouring code in two mismatch samples of ``linearity``, where their crossing lies on a half code. The trim holds for the supply and temperature at which it was made. The drift at a fixed code is given below, and the test mode must be run again whenever the supply moves by more than about 2 % (24 mV at 1.2 V) or the temperature by more than about 20 C from the trim point, because about 1 % of the 2 % window is left after trim and the gain moves by about 0.5 % for each 1 % of supply and by about 1 % for each 20 C.
+This takes 7 conversions. One count of a single conversion is 1/8 in G (3 %), and the quantisation alone leaves the crossing of 4 uncertain by about 0.4 of a code (one standard deviation, estimated from a uniform quantisation error on five points), against a trim step of 1.2 to 1.8 %. The prediction in step 2 takes the smallest step, 1.2 %, which only centres the five codes. Replayed on the pairs that the earlier rule (a pair at each of the five codes) logged in the clean-clone CI run of commit 6013b54, the single conversions of this rule pick the same code in 12 of the 14 trims and the neighbouring code in two mismatch samples of ``linearity``, where their crossing lies on a half code. The trim holds for the supply and temperature at which it was made. The drift at a fixed code is given under Operating range, and the test mode must be run again whenever the supply moves by more than about 2 % (24 mV at 1.2 V) or the temperature by more than about 20 C from the trim point, because about 1 % of the 2 % window is left after trim and the gain moves by about 0.5 % for each 1 % of supply and by about 1 % for each 20 C. A step of the wider trim range can leave that margin smaller (see Operating range).
 
-Drift at a fixed code
----------------------
+Operating range
+---------------
 
-The delay line follows the pairs across process corners but not across supply, because only its starving PMOS shares the pairs' dependence on ``vdd``/2, and more of that PMOS would leave the slow corner outside the amplification window. The gain at code 8, relative to its value at 1.2 V and 27 C on the same process, is (``make drift``, ``blocks/tb/drift_results.txt``, schematic of the core before it was drawn):
+The specification allows 1.08 to 1.32 V and -20 to 85 C. The operating-range runs take the five processes tt, ss, ff, sf and fs to each end of both, 20 points in all, with the ``wcs`` passives on ss and the ``bcs`` passives on ff. Points are named by process, supply and temperature (``sf_1v08_hot`` is sf, 1.08 V, 85 C). On sf the NMOS is slow and the PMOS fast.
+
+The gain of the extracted core alone at fixed codes spreads by 19.6 % at code 8 over the 20 points, while codes 0 to 15 span 22.9 to 28.4 % at any one point (``make range-fixed``, ``blocks/tb/range_fixed.txt``, extracted core of commit d8fc39c). The core reads about 2 % above the channel. t_amp at code 15 stays 1.9 ns inside the 12.5 ns window at ss, 1.08 V, 85 C.
 
 .. list-table::
    :header-rows: 1
 
-   * - Process
-     - 1.08 V
-     - 1.32 V
-     - -20 C
-     - 85 C
-   * - tt
-     - -5.31 %
-     - +4.46 %
-     - +2.56 %
-     - -2.59 %
-   * - ss
-     - -6.74 %
-     - +5.45 %
-     - +1.95 %
-     - -1.91 %
-   * - ff
-     - -4.32 %
-     - +3.59 %
-     - +3.29 %
-     - -3.85 %
+   * - Point
+     - Code 0
+     - Code 8
+     - Code 15
+     - Range of code 0 to 15
+     - t_amp at code 15 (ns)
+   * - tt_1v08_cold
+     - 3.4707
+     - 3.9938
+     - 4.3048
+     - 24.0 %
+     - 6.761
+   * - tt_1v08_hot
+     - 3.4259
+     - 3.9487
+     - 4.2632
+     - 24.4 %
+     - 7.661
+   * - tt_1v32_cold
+     - 3.8525
+     - 4.4325
+     - 4.7791
+     - 24.1 %
+     - 4.562
+   * - tt_1v32_hot
+     - 3.5884
+     - 4.1423
+     - 4.4790
+     - 24.8 %
+     - 5.527
+   * - ss_1v08_cold
+     - 3.2797
+     - 3.8061
+     - 4.1305
+     - 25.9 %
+     - 9.739
+   * - ss_1v08_hot
+     - 3.4286
+     - 3.9806
+     - 4.3377
+     - 26.5 %
+     - 10.638
+   * - ss_1v32_cold
+     - 3.8866
+     - 4.4891
+     - 4.8551
+     - 24.9 %
+     - 6.133
+   * - ss_1v32_hot
+     - 3.6627
+     - 4.2548
+     - 4.6217
+     - 26.2 %
+     - 7.217
+   * - ff_1v08_cold
+     - 3.5718
+     - 4.0888
+     - 4.3905
+     - 22.9 %
+     - 4.877
+   * - ff_1v08_hot
+     - 3.4166
+     - 3.9179
+     - 4.2167
+     - 23.4 %
+     - 5.727
+   * - ff_1v32_cold
+     - 3.8321
+     - 4.3833
+     - 4.7167
+     - 23.1 %
+     - 3.502
+   * - ff_1v32_hot
+     - 3.5217
+     - 4.0457
+     - 4.3674
+     - 24.0 %
+     - 4.340
+   * - sf_1v08_cold
+     - 3.2713
+     - 3.8347
+     - 4.1776
+     - 27.7 %
+     - 6.894
+   * - sf_1v08_hot
+     - 3.3172
+     - 3.8877
+     - 4.2365
+     - 27.7 %
+     - 7.637
+   * - sf_1v32_cold
+     - 3.5726
+     - 4.1695
+     - 4.5456
+     - 27.2 %
+     - 4.626
+   * - sf_1v32_hot
+     - 3.4818
+     - 4.0945
+     - 4.4717
+     - 28.4 %
+     - 5.501
+   * - fs_1v08_cold
+     - 3.4533
+     - 3.9644
+     - 4.2687
+     - 23.6 %
+     - 6.663
+   * - fs_1v08_hot
+     - 3.5093
+     - 4.0499
+     - 4.3727
+     - 24.6 %
+     - 7.715
+   * - fs_1v32_cold
+     - 3.9513
+     - 4.5536
+     - 4.9135
+     - 24.4 %
+     - 4.528
+   * - fs_1v32_hot
+     - 3.7628
+     - 4.3586
+     - 4.7204
+     - 25.5 %
+     - 5.587
 
-The crossed corners were run once with the extracted core at the code found at typical (code 7, ``make crossed``, ``blocks/tb/crossed_results.txt``). The gain left the 2 % window at every supply crossing (-5.81 % at tt 1.08 V 85 C, +6.92 % at tt 1.32 V -20 C, -2.66 % at ff 1.08 V -20 C, +2.56 % at ss 1.32 V 85 C) and stayed within it at the two MIM corners (-0.46 % with ``wcs``, +0.39 % with ``bcs``). Every other block testbench ran at every crossing, except that the fine DAC testbench found no operating point at tt 1.32 V -20 C. The fine comparator's noise estimate reached 446 uV at tt 1.08 V 85 C and 481 uV at ss 1.32 V 85 C, above its 400 uV budget. These misses stand in ``signoff/pending``.
+The production trim at each point, on the whole channel with the extracted core (``make range``, ``blocks/tb/range_results.txt``, commit d8fc39c), chooses codes 1 to 13, so every point keeps a spare code at each end of the range. The trimmed gain is the chord probed over the +-50 mV test-mode pair at the chosen code, and the untrimmed gain the trim's own first pair at code 8. 18 of the 20 points land within 2 % of 4. ss, 1.08 V, 85 C and sf, 1.32 V, 85 C read 4.104 and 4.094. At both the five-code fit crosses 4 exactly between two codes, and the rule rounds such a tie up. With a step of 1.2 to 1.8 % a code the rounding alone leaves up to 0.9 %, and the probed gain at the chosen code sits on average about 0.6 % above the fitted reading, so a tie can land just outside the window. Both misses stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Untrimmed (code 8)
+     - Chosen code
+     - Code on the fitted line
+     - Trimmed
+     - Drains' common mode (V)
+     - Within 2 %
+     - Spare code at each end
+   * - tt_1v08_cold
+     - 3.9239
+     - 10
+     - 9.50
+     - 4.0325
+     - 0.5394
+     - yes
+     - yes
+   * - tt_1v08_hot
+     - 3.8856
+     - 11
+     - 10.72
+     - 4.0640
+     - 0.5687
+     - yes
+     - yes
+   * - tt_1v32_cold
+     - 4.3267
+     - 3
+     - 3.31
+     - 3.9806
+     - 0.6745
+     - yes
+     - yes
+   * - tt_1v32_hot
+     - 4.0817
+     - 8
+     - 7.50
+     - 4.0795
+     - 0.7142
+     - yes
+     - yes
+   * - ss_1v08_cold
+     - 3.7637
+     - 13
+     - 13.28
+     - 4.0115
+     - 0.5438
+     - yes
+     - yes
+   * - ss_1v08_hot
+     - 3.9570
+     - 10
+     - 9.50
+     - 4.1036
+     - 0.5726
+     - no
+     - yes
+   * - ss_1v32_cold
+     - 4.4084
+     - 3
+     - 2.83
+     - 4.0271
+     - 0.6819
+     - yes
+     - yes
+   * - ss_1v32_hot
+     - 4.2175
+     - 5
+     - 5.31
+     - 4.0058
+     - 0.7157
+     - yes
+     - yes
+   * - ff_1v08_cold
+     - 4.0082
+     - 9
+     - 8.50
+     - 4.0528
+     - 0.5397
+     - yes
+     - yes
+   * - ff_1v08_hot
+     - 3.8683
+     - 10
+     - 10.33
+     - 3.9830
+     - 0.5728
+     - yes
+     - yes
+   * - ff_1v32_cold
+     - 4.2945
+     - 4
+     - 3.50
+     - 4.0593
+     - 0.6761
+     - yes
+     - yes
+   * - ff_1v32_hot
+     - 3.9798
+     - 9
+     - 8.50
+     - 4.0269
+     - 0.7229
+     - yes
+     - yes
+   * - sf_1v08_cold
+     - 3.8394
+     - 10
+     - 10.33
+     - 3.9662
+     - 0.6042
+     - yes
+     - yes
+   * - sf_1v08_hot
+     - 3.8547
+     - 11
+     - 10.50
+     - 4.0553
+     - 0.6374
+     - yes
+     - yes
+   * - sf_1v32_cold
+     - 4.1962
+     - 7
+     - 6.50
+     - 4.0704
+     - 0.7359
+     - yes
+     - yes
+   * - sf_1v32_hot
+     - 4.0806
+     - 8
+     - 7.50
+     - 4.0938
+     - 0.7781
+     - no
+     - yes
+   * - fs_1v08_cold
+     - 3.9718
+     - 10
+     - 9.50
+     - 4.0680
+     - 0.4909
+     - yes
+     - yes
+   * - fs_1v08_hot
+     - 4.0578
+     - 8
+     - 7.50
+     - 4.0414
+     - 0.5129
+     - yes
+     - yes
+   * - fs_1v32_cold
+     - 4.5536
+     - 1
+     - 0.50
+     - 4.0183
+     - 0.6283
+     - yes
+     - yes
+   * - fs_1v32_hot
+     - 4.3330
+     - 4
+     - 3.55
+     - 4.0672
+     - 0.6589
+     - yes
+     - yes
+
+At a fixed code the gain still moves with supply and temperature. Over tt the core reads 3.949 to 4.433 at code 8 against 4.152 at 1.2 V and 27 C, so the test mode must be run again whenever the supply moves by more than about 2 % (24 mV at 1.2 V) or the temperature by more than about 20 C from the trim point. At the skewed processes the drains' common mode is set only by the balance of the NMOS and PMOS currents, since the common-mode pair has no ``vcm`` reference. The amplifier's block bench at code 8 (``residue_amp_tb`` at the crossings of ``blocks/tb/crossed.toml``, extracted core of commit d8fc39c, design runs) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - +-75 mV chord against +-25 mV
+     - Drains above ``vdd``/2, mean while integrating
+     - Drain-switch drop
+   * - sf, 1.08 V, -20 C
+     - +7.98 %
+     - 63 mV
+     - 41.5 mV
+   * - sf, 1.32 V, 85 C
+     - -0.22 %
+     - 118 mV
+     - 43.5 mV
+   * - fs, 1.08 V, -20 C
+     - -1.34 %
+     - -48 mV
+     - 19.6 mV
+   * - fs, 1.32 V, 85 C
+     - -2.17 %
+     - 0 mV
+     - 21.3 mV
+
+At sf the drains ride high, the PMOS pair loses headroom and the drain switches drop more than the 30 mV they were sized for, and at 1.08 V, -20 C the large residues gain more than the small ones. These stand in ``signoff/pending``. The whole ``make crossed`` table, ``blocks/tb/crossed_results.txt``, is from the earlier core and does not hold the skewed crossings yet. In that table every block testbench ran at every crossing of supply and temperature, except that the fine DAC testbench found no operating point at tt, 1.32 V, -20 C, and the fine comparator's noise estimate reached 446 uV at tt, 1.08 V, 85 C and 481 uV at ss, 1.32 V, 85 C, above its 400 uV budget. These misses stand in ``signoff/pending`` too.
 
 Device ratings
 --------------
@@ -185,9 +493,9 @@ Performance
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, ``wcs`` passives) and fast (ff, 1.32 V, 85 C, ``bcs`` passives). The table is written by ``doc/results.py``, and its Netlist column says where each figure comes from: transistors (schematic blocks with the extracted amplifier core), the real-number model, the RTL or the routed sequencer.
 
 .. results:begin
-.. Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit 153a5b6; do not edit by hand.
+.. Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit d8fc39c; do not edit by hand.
 
-Figures from the clean-clone CI run of commit 153a5b6.
+Figures from the clean-clone CI run of commit d8fc39c.
 
 .. list-table::
    :header-rows: 1
@@ -201,58 +509,58 @@ Figures from the clean-clone CI run of commit 153a5b6.
      - State
    * - Residue gain of the drawn and extracted residue_amp core alone at delay code 8, a +-50 mV step from the coarse DAC's capacitance, loaded by the fine DAC and comparator
      - 3.5 to 4.5
-     - 4.111
-     - 3.904
-     - 3.917
+     - 4.152
+     - 3.805
+     - 4.045
      - extracted
      - met
    * - Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors
      - at most 24 LSB
-     - 1
+     - 2
      - -
      - -
      - schematic, core extracted
      - met
    * - Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors
      - at most 24 LSB
-     - 1
-     - 4
+     - 2
+     - 3
      - 3
      - schematic, core extracted
      - met
    * - Residue gain at the untrimmed delay code 8, extracted core
      - 3.5 to 4.5
-     - 4.041
-     - 3.83
-     - 3.868
+     - 4.077
+     - 3.755
+     - 3.985
      - schematic, core extracted
      - met
    * - Residue gain after trim (within 2 % of 4), extracted core
      - 3.92 to 4.08
-     - 3.962
-     - 4.016
-     - 3.984
+     - 4.077
+     - 4.012
+     - 4.027
      - schematic, core extracted
      - met
    * - Eight DC inputs straddling coarse transitions, largest distance from their best-fit line, after trim, extracted core
      - at most 2 LSB
-     - 0.6329
-     - 0.602
-     - 0.6562
+     - 0.8193
+     - 0.585
+     - 0.7078
      - schematic, core extracted
      - met
    * - The linearity row in five fixed-seed mismatch samples at the typical corner
      - at most 2 LSB
-     - 0.361, 0.161, 0.885, 0.161, 0.622 (5 samples)
+     - 0.556, 0.361, 0.612, 0.499, 0.861 (5 samples)
      - -
      - -
      - schematic, core extracted
      - met
    * - Test-mode gain reading against the directly measured residue gain, transistors
      - at most 3 %
-     - 0.5596
-     - 0.9404
-     - 1.459
+     - 0.3942
+     - 2.024
+     - 0.5064
      - schematic, core extracted
      - met
    * - Third conversion after enable rises, distance from the settled code, transistors
@@ -271,35 +579,35 @@ Figures from the clean-clone CI run of commit 153a5b6.
      - stretch, met
    * - Residue amplifier input-referred noise, an estimate from .noise, extracted core
      - at most 200 uV rms
-     - 90.91
-     - 83.16
-     - 116.7
+     - 90.9
+     - 83.6
+     - 111
      - schematic, core extracted
      - met
    * - SNDR of the real-number model at a near-Nyquist input, after trim
      - at least 56 dB
-     - 59.72
-     - 58.98
-     - 57.37
+     - 60.73
+     - 59.87
+     - 59.16
      - model, parameters from block runs (schematic, core extracted)
      - met
    * - SNDR of the real-number model at a near-Nyquist input, after trim
      - at least 59 dB
-     - 59.72
-     - 58.98
-     - 57.37
+     - 60.73
+     - 59.87
+     - 59.16
      - model, parameters from block runs (schematic, core extracted)
-     - stretch, missed
+     - stretch, met
    * - Residue gain of the model against the transistor channel
      - at most 3 %
-     - 0.2342
-     - 0.01849
-     - 0.4504
+     - 0.06104
+     - 0.1894
+     - 0.2399
      - model against transistors (schematic, core extracted)
      - met
    * - Power at 10 MS/s from every supply and reference, sequencer included, transistors
      - at most 0.6 mW
-     - 0.4956
+     - 0.4967
      - -
      - -
      - schematic, core extracted
@@ -308,7 +616,7 @@ Figures from the clean-clone CI run of commit 153a5b6.
      - at most 5 uA
      - -
      - -
-     - 2.655
+     - 2.692
      - schematic, core extracted
      - met
    * - Failed checks of the self-checking sequencer bench around the model
@@ -356,6 +664,71 @@ The transfer curve and the trim readings below come from the run folders of the 
 
 The noise estimate integrates the input-referred density of the amplifier, frozen while it integrates, over 1/(2 t_amp), and adds each side's fine DAC reset kT/C referred to the input.
 
+The channel's thermal noise referred to its input, an estimate from ``.noise`` and not a transient figure, adds the sampling kT/C of both coarse top plates, the amplifier with the fine reset (the row above, taken by the ``model`` bench's own block runs), and the fine comparator referred back through the residue gain at the trimmed code. The coarse comparator's noise is left out, because the redundant decision corrects it. The ``model`` bench prints each part (clean-clone CI run of commit d8fc39c, extracted core, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - uV rms at the input
+     - Typical
+     - Slow
+     - Fast
+   * - Sampling kT/C, both plates
+     - 86.2
+     - 75.8
+     - 98.9
+   * - Residue amplifier with the fine reset
+     - 89.3
+     - 80.0
+     - 110.8
+   * - Fine comparator over the residue gain
+     - 133.1
+     - 99.7
+     - 171.7
+   * - Total
+     - 182.0
+     - 148.6
+     - 227.0
+
+With the 451 uV of quantisation noise, the total at the fast corner alone would allow about 60.5 dB of SNDR for a -0.5 dBFS sine. The fine comparator is the largest thermal term.
+
+Inputs beyond the sign-off benches
+----------------------------------
+
+Every sign-off bench drives DC levels at chosen places, so the stress runs (``make stress``, ``blocks/tb/stress_results.txt``) convert inputs that none of them uses, at the three corners, after the production trim: a coherent sine of 13 cycles in 32 conversions at -0.5 dBFS (4.06 MHz) through the 50 ohm source, and DC levels in 3 mV steps from 0.776 to 0.797 V beyond ``vcm`` at both ends of the range. Before the d_cosim bridges drove their nets through 1 kohm, the same sine stopped at the slow corner with "Timestep too small" (``doc/failures.rst``). Every run now completes (design runs on the circuits of commit d8fc39c, extracted core). The sine's distance from a fitted sine covers the codes' own quantisation and the transistor channel's distortion, without device noise, and is not an SNDR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Trim code
+     - Outcome
+   * - sine, 13 cycles in 32 conversions, -0.5 dBFS
+     - typical
+     - 8
+     - completed, codes 30 to 993, fitted amplitude 0.7538 V, largest distance from the fitted sine 0.97 LSB
+   * - sine, 13 cycles in 32 conversions, -0.5 dBFS
+     - slow
+     - 13
+     - completed, codes 32 to 991, fitted amplitude 0.7499 V, largest distance from the fitted sine 0.63 LSB
+   * - sine, 13 cycles in 32 conversions, -0.5 dBFS
+     - fast
+     - 9
+     - completed, codes 27 to 997, fitted amplitude 0.7586 V, largest distance from the fitted sine 0.70 LSB
+   * - DC, 3 mV steps from +-0.776 to +-0.797 V
+     - typical
+     - 8
+     - completed, codes 1007 1009 1011 1013 1015 1017 1019 1021 16 14 12 10 8 6 5 3, largest error against the ideal transfer +2 LSB
+   * - DC, 3 mV steps from +-0.776 to +-0.797 V
+     - slow
+     - 13
+     - completed, codes 1005 1007 1009 1010 1012 1014 1016 1018 18 17 15 13 11 9 7 5, largest error against the ideal transfer -4 LSB
+   * - DC, 3 mV steps from +-0.776 to +-0.797 V
+     - fast
+     - 9
+     - completed, codes 1011 1013 1015 1017 1019 1021 1023 1023 13 11 9 7 5 3 1 0, largest error against the ideal transfer +3 LSB
+
 Real-number model
 -----------------
 
@@ -393,20 +766,22 @@ The spectra and the gain against delay code come from the ``model`` runs of the 
 Layout
 ------
 
-The residue amplifier core, with its delay line and reset switches, is drawn by ``layout/residue_amp.py`` (``make layout``), a gdstk script with its own small drawing functions. The NMOS pair and the common-mode pair are common-centroid with dummies, and the PMOS half-pairs sit in three islands with dummies, because their sources are separate. The two sides are mirrored and each pair of twin tracks has the same span. The core is 4080 um2 and extracts to 438 fF of wiring. The outputs carry 23.2 and 24.9 fF, the drains 30.1 and 31.9 fF, and each delay-line node 13 to 14 fF (pex of ``signoff run signoff/residue_amp.toml`` on the layout of commit 6013b54, extracted; the clean-clone CI run gives the same area).
+The residue amplifier core, with its delay line and reset switches, is drawn by ``layout/residue_amp.py`` (``make layout``), a gdstk script with its own small drawing functions. The NMOS pair and the common-mode pair are common-centroid with dummies. The PMOS pair is one active, A-B-B-A, with off dummies between the source groups of the two halves, because each half has its own tail. A p+ ring to ``vss`` surrounds the NMOS pair and an n+ ring to ``vdd`` the PMOS pair, and the delay line, whose inverters switch while the pairs integrate, starts 5 um past the amplifier's taps. The two sides are mirrored, ``sn`` runs between ``dn`` and ``dp``, and blank lanes keep each twin's neighbours alike. Each unselected trim unit's bottom node has a lane of its own, because wiring there still loads the stage node through the unit.
+
+``core_gain`` prints the extracted capacitance of each twin net. The drains carry 31.23 and 31.36 fF, the outputs 21.45 and 21.06 fF, the inputs 13.88 and 13.61 fF and the PMOS sources 26.34 and 25.41 fF, and each delay-line stage node 15.5 to 17.1 fF of wiring (``core_gain`` and the extracted netlist of ``signoff run signoff/residue_amp.toml`` on commit d8fc39c, extracted). The core is 5264 um2.
 
 .. image:: plots/layout.png
 
 Known limitations
 -----------------
 
-- The gain at a fixed delay code drifts by about 5 % for a 10 % change of supply, so the test mode must be run again after a supply change (see Drift at a fixed code).
+- The gain at a fixed delay code moves by up to about 7 % between the ends of the supply and temperature range, so the test mode must be run again after a supply or temperature change (see Operating range).
+- The production trim lands 2.3 and 2.6 % high at two of the 20 operating points (ss, 1.08 V, 85 C and sf, 1.32 V, 85 C), where the fit crosses 4 exactly between two codes and the rule rounds up (see Operating range).
 - The amplifier's chord gain over +-75 mV differs from its chord over +-25 mV by -1.65, -1.20 and +1.50 % (typical, slow, fast, ``residue_amp_tb``, schematic), against the 1 % that the plan asks for. The tails open about 200 ps before the drain switches, and the charge integrated in that gap compresses.
 - Both DACs carry about 10 % of top-plate parasitics, against a 3 % budget. The fractions are equal, so the trim and the code arithmetic hold, but the references are 11 % above nominal.
 - The fine comparator's noise estimate exceeds its 400 uV budget at the hot crossed corners.
 - The fine comparator's noise estimate exceeds its 400 uV budget at the typical and fast corners, since its integration capacitors were cut so that its decisions meet the sequencer's setup time at the slow corner. The model carries that noise, and its SNDR meets the row at every corner.
 - The channel benches integrate with steps of up to 0.5 ns, which reads the probed residue gain of one test-mode pair 0.8 % low at slow and 0.6 % high at fast against 0.1 ns steps. The ``agree`` bench's transistor pair runs at 0.1 ns.
 
-- The model's SNDR misses the 59 dB stretch at the fast corner (57.37 dB in the clean-clone CI run of commit 153a5b6). There the trim lands on a reading of 4.0625, and the model's residue gain at the chosen code 14 is 4.053, 1.3 % above its target.
 
 Everything open stands in ``signoff/pending``.

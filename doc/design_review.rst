@@ -255,12 +255,12 @@ The landing that met every locked row was read as a design review: the residue a
    * - E11
      - The skewed process corners sf and fs were never run, although the drain common mode settles where the NMOS and PMOS currents balance.
      - serious
-     - sf and fs at 1.08 V and 1.32 V, at both temperatures, in the operating-range runs, and the amplifier's block bench at four sf and fs crossings, which prints its chord linearity and drain common mode. At sf, 1.08 V, -20 C the +-75 mV chord is 7.9 % above the +-25 mV chord and the drain-switch drop reaches 41 to 43 mV at both sf crossings (block bench, extracted core before the trim range was widened). These stand in ``signoff/pending``.
-     - ``make range``; ``residue_amp_tb`` in ``make crossed``.
+     - sf and fs at 1.08 V and 1.32 V, at both temperatures, in the operating-range runs, and the amplifier's block bench at four sf and fs crossings, which prints its chord linearity and drain common mode. At sf, 1.08 V, -20 C the +-75 mV chord is 8.0 % above the +-25 mV chord, the drains sit 63 to 118 mV above ``vdd``/2 at both sf crossings and the drain switches drop 41 to 44 mV there (``residue_amp_tb`` at code 8, extracted core of commit d8fc39c, design runs). These stand in ``signoff/pending``.
+     - ``make range``; ``residue_amp_tb`` at the sf and fs crossings of ``blocks/tb/crossed.toml``.
    * - E12
      - The trim range ended at ff, 1.08 V, 85 C (code 15, the last, for 3.950), with nothing left for mismatch.
      - serious
-     - The gain at a fixed code was tabulated over the 20 points first (22.8 % spread at code 8 against about 20 % from code 0 to 15). The delay line now starves through a wider rail-gated NMOS (0.3 um) and a narrower PMOS (0.4 um), which follow the pairs over heat and the skewed processes, and its trim units are 2.47 um squares, so codes 1 to 14 span the operating range. Three attempts are recorded in ``doc/attempts/trim_range.rst``.
+     - The gain at a fixed code was tabulated over the 20 points first (22.8 % spread at code 8 against about 20 % from code 0 to 15). The delay line now starves through a wider rail-gated NMOS (0.3 um) and a narrower PMOS (0.4 um), which follow the pairs over heat and the skewed processes, and its trim units are 2.47 um squares. The production trim then picks codes 1 to 13 over the 20 points, so each keeps a spare code at each end, and 18 of them land within 2 % of 4. ss, 1.08 V, 85 C and sf, 1.32 V, 85 C read 4.104 and 4.094, where the fit crosses 4 exactly between two codes and the rule rounds up. They stand in ``signoff/pending``. Three attempts are recorded in ``doc/attempts/trim_range.rst``.
      - ``make range`` (``blocks/tb/range_results.txt``, ``blocks/tb/range_fixed.txt``).
    * - E13
      - The schematic delay line lacked the wiring that its MIM loads were sized with, so its block benches ran about 15 % fast, and t_amp at code 15 of the extracted core at ss, 1.08 V was not shown.
@@ -275,7 +275,7 @@ The landing that met every locked row was read as a design review: the residue a
    * - E15
      - ``core_gain`` held the core in reset in cycles 19 and 0 to 3, and unselected trim nodes leaked to below ``vss`` during a long reset, so the first t_amp after reset ran 3.2 % long.
      - minor
-     - ``core_gain`` runs four conversions with the sequencer's reset timing and prints the first pair's gain beside a later pair's. Each unselected trim node is held at ``vdd`` while ``go`` is low by a small PMOS, gated by the OR of its trim bit and ``go``.
+     - ``core_gain`` runs four conversions with the sequencer's reset timing and prints the first pair's gain beside a later pair's, now 0.02 to 0.09 % apart at the three corners (clean-clone CI run of commit d8fc39c, extracted). Each unselected trim node is held at ``vdd`` while ``go`` is low by a small PMOS, gated by the OR of its trim bit and ``go``.
      - ``core_gain`` (``gain_first`` against ``gain``); ``enable``.
    * - E16
      - No document gave the channel's total input-referred noise.

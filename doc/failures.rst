@@ -111,4 +111,4 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
      - The fixed MIM was sized on the extracted core, from a straight line through codes 0 and 15 at the extreme points: 6.52 um against 6.69 um.
    * - A near-Nyquist sine of 13 cycles in 32 conversions stopped at the slow corner with "Timestep too small" in conversion 34, inside the fine search, after 550,666 Newton iterations against about 340,000 for a whole completed run (``stress_sine`` at slow, extracted core of the earlier landing).
      - The d_cosim ``dac_bridge`` outputs are ideal sources on pure capacitance, and trapezoidal integration left their currents changing sign at every step long after each edge. A test-mode run at typical showed the ``cmpf`` bridge current flipping sign at 1,206 of 3,687 steps away from the edges, up to 134 uA.
-     - Each bridge output drives its net through 1 kohm, about the output resistance of a kit X1 cell, which adds about 10 ps to an edge into a buffer input and its wire. The ringing falls to 27 nA, the output words, coarse sums and readings of ``testmode`` at three corners and of ``gain`` at typical are unchanged, and the probed gains move by 0.06 to 0.14 %. Trapezoidal integration with ``xmu=0.45`` damped the ringing to 5.1 uA but moved the probed gain by -0.77 % and the reading by one count, so it was not kept.
+     - Each bridge output drives its net through 1 kohm, about the output resistance of a kit X1 cell, which adds about 10 ps to an edge into a buffer input and its wire. The ringing falls to 27 nA, the output words, coarse sums and readings of ``testmode`` at three corners and of ``gain`` at typical are unchanged, and the probed gains move by 0.06 to 0.14 %. With the resistors the same 13-cycle sine completes its 32 conversions at the slow corner on the same earlier core (design run). An intermediate version of the redrawn core completed it without them too, so the stress runs are the check that stays. Trapezoidal integration with ``xmu=0.45`` damped the ringing to 5.1 uA but moved the probed gain by -0.77 % and the reading by one count, so it was not kept.

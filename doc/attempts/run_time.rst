@@ -25,3 +25,9 @@ The aim is a whole ``signoff run`` within 30 minutes of wall time on 8 cores, wi
    * - The ``model``, ``agree``, ``logic`` and ``flow`` benches added, the three planted faults run side by side, and the OpenROAD flow of the sequencer in the build
      - 41.7 minutes for the whole CI run; ``signoff/grisa.toml`` 33.7 minutes of spec check and 5.2 of fault check; longest run 20.9 minutes (``convert`` at slow) (clean-clone CI run of commit 153a5b6)
      - Not met. The new benches add about 22 run-minutes (``model`` 2.9 to 3.2 and ``agree`` 4.2 to 4.5 a corner). The benches that were not changed took about 30 % longer a run than in the run of commit bcb95a2, while a lone ``testmode`` run at typical took about as long at both commits, and the model's amplifier block run took 121 s of CPU in the CI run against 76 s alone. Eight runs sharing the machine slowed each other by about 1.6 times in this run against the 1.27 measured before. No further cut was tried in this run of the work.
+   * - A 1 kohm resistor between each d_cosim bridge output and its net, and trapezoidal integration with ``xmu=0.45``, each tried for the ringing of the bridge currents
+     - ``testmode`` at three corners within a few percent of CPU time either way beside other runs; on a 13-cycle sine at slow 96,165 time points against 97,778 and 333,870 iterations against 341,726 (design runs)
+     - The ringing did not cost time steps. The resistors were kept for the runs that stopped, not for speed.
+   * - The redrawn core (trim holds, pair dummies, 37 transistors more) and the resistors above, on another machine of eight cores
+     - 28.5 minutes for the whole CI run; ``signoff/grisa.toml`` 22.1 minutes of spec check and 4.6 of fault check; longest run 11.8 minutes (``convert`` at slow) (clean-clone CI run of commit d8fc39c)
+     - Met on this machine. Each run took about 40 % less time than in the run of commit 153a5b6 with more devices to evaluate, so the machine and the load beside each run decide the figure more than the benches do, and the 30 minutes hold only with that margin.
