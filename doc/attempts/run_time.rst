@@ -31,3 +31,6 @@ The aim is a whole ``signoff run`` within 30 minutes of wall time on 8 cores, wi
    * - The redrawn core (trim holds, pair dummies, 37 transistors more) and the resistors above, on another machine of eight cores
      - 28.5 minutes for the whole CI run; ``signoff/grisa.toml`` 22.1 minutes of spec check and 4.6 of fault check; longest run 11.8 minutes (``convert`` at slow) (clean-clone CI run of commit d8fc39c)
      - Met on this machine. Each run took about 40 % less time than in the run of commit 153a5b6 with more devices to evaluate, so the machine and the load beside each run decide the figure more than the benches do, and the 30 minutes hold only with that margin.
+   * - The same circuits again, documents only changed, on the same machine with nothing beside it
+     - 32.8 minutes for the whole CI run; spec check 25.9 minutes, fault check 4.8; ``convert`` at slow 14.5 minutes against 11.8, every figure identical (clean-clone CI run of commit 0cd628e)
+     - Not met. The same work took 15 % longer an hour later, so the machine's own speed moves the figure by more than the margin below 30 minutes.

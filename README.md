@@ -106,4 +106,4 @@ The table gives each run's elapsed time in the clean-clone CI run of commit d8fc
 | `flow` | OpenSTA on the routed sequencer, two corners | under 0.1 |
 | `core_gain` (`signoff/residue_amp.toml`) | 4 amplifications of the extracted core | under 1 at each corner |
 
-The whole CI run (`.ci/run`, with the build, the OpenROAD flow of the sequencer, the project's tests and both sign-off runs) took 28.5 minutes of wall time. The build, the tests and the sign-off of the drawn core took 1.9 minutes, the spec check of `signoff/grisa.toml` 22.1 minutes and its fault check 4.6 minutes, the three planted faults running side by side. A niced stress simulation of the earlier core ran beside it for most of its first 20 minutes. Every run took about 40 % less time than in the CI run of commit 153a5b6 (`convert` 11.4 to 11.8 minutes against 19.1 to 20.9), although the drawn core now holds 37 more transistors (trim holds and pair dummies), and the 41 resistors at the sequencer's outputs changed no run's speed in design runs (`doc/attempts/run_time.rst`). Both runs were on eight cores, but not on one machine, so the gain comes mostly from the machine and from the load beside each run, and a loaded machine can take longer than the 30 minutes aimed at. The flow of the sequencer takes about 1 minute of the build on 8 cores. The `power` bench simulates the routed sequencer, with its clock tree of sg13g2_buf_2 and the capacitance that the flow extracted on every net, and leaves out the power of the clock and pin sources, the other corners and a moving input.
+The whole CI run (`.ci/run`, with the build, the OpenROAD flow of the sequencer, the project's tests and both sign-off runs) took 28.5 minutes of wall time. The build, the tests and the sign-off of the drawn core took 1.9 minutes, the spec check of `signoff/grisa.toml` 22.1 minutes and its fault check 4.6 minutes, the three planted faults running side by side. A niced stress simulation of the earlier core ran beside it for most of its first 20 minutes. Every run took about 40 % less time than in the CI run of commit 153a5b6 (`convert` 11.4 to 11.8 minutes against 19.1 to 20.9), although the drawn core now holds 37 more transistors (trim holds and pair dummies), and the 41 resistors at the sequencer's outputs changed no run's speed in design runs (`doc/attempts/run_time.rst`). Both runs were on eight cores, but not on one machine, so the gain comes mostly from the machine and from the load beside each run. A second clean-clone CI run, of commit 0cd628e (documents only after d8fc39c), on the same machine with nothing beside it, gave identical figures and took 32.8 minutes of wall time (spec check 25.9 minutes, fault check 4.8, `convert` at slow 14.5 minutes against 11.8), so the 30 minutes aimed at are not held reliably and the item stays in `signoff/pending`. The flow of the sequencer takes about 1 minute of the build on 8 cores. The `power` bench simulates the routed sequencer, with its clock tree of sg13g2_buf_2 and the capacitance that the flow extracted on every net, and leaves out the power of the clock and pin sources, the other corners and a moving input.
