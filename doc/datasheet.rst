@@ -485,7 +485,7 @@ At sf the drains ride high, the PMOS pair loses headroom and the drain switches 
 Device ratings
 --------------
 
-The bootstrapped sampler drives its switch gate above the supply. At the fast corner with inputs 0.468 V a side from ``vcm`` (``sampler_tb`` run at fast while designing, schematic) the largest gate-oxide voltage on any device is 1.42 V, within the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows for the thin oxide. The largest drain-source voltage is 1.68 V on the guard device while it is off, below the 2.0 V minimum drain breakdown of the same sections, and the floating n-wells reach 2.30 V against a 12 V well junction breakdown.
+The bootstrapped sampler drives its switch gate above the supply. In its block testbench at the fast corner with inputs 0.468 V a side from ``vcm`` (``sampler_tb`` run at fast while designing, schematic) the largest gate-oxide voltage on any device is 1.42 V, within the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows for the thin oxide. That figure holds for the testbench only. In the channel the gate node of ``mx`` (``late``), which ``mlaten`` holds only weakly, is kicked below ``vss`` when track ends and above ``vdd`` when it starts, through the gate-drain capacitance of ``mx`` from the bottom plate, so the largest gate-oxide voltage there is higher than 1.42 V. It has not been taken in the channel. The largest drain-source voltage is 1.68 V on the guard device while it is off, below the 2.0 V minimum drain breakdown of the same sections, and the floating n-wells reach 2.30 V against a 12 V well junction breakdown.
 
 Performance
 -----------

@@ -160,7 +160,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
    * - D15
      - At the fast corner the sampler's gate reached about 2.29 V, with 1.37 V on ``mguard`` and 2.35 V on the n-wells of ``mp`` and ``my``.
      - minor
-     - Checked against the kit's ratings: at the fast corner with 0.468 V a side beyond ``vcm`` the largest gate-oxide voltage is 1.42 V, against the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows for the thin oxide. The largest drain-source voltage is 1.68 V on ``mguard`` while it is off, below the 2.0 V minimum drain breakdown of the same sections. The wells reach 2.30 V, far below the 12 V well junction breakdown. No change.
+     - Checked against the kit's ratings in the block testbench: at the fast corner with 0.468 V a side beyond ``vcm`` the largest gate-oxide voltage is 1.42 V (higher in the channel, where the gate of ``mx`` is kicked past the rails at both edges of track, not taken there), against the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows for the thin oxide. The largest drain-source voltage is 1.68 V on ``mguard`` while it is off, below the 2.0 V minimum drain breakdown of the same sections. The wells reach 2.30 V, far below the 12 V well junction breakdown. No change.
      - ``sampler_tb`` at fast (``ox_max_v``, ``ds_max_v``, ``well_peak_v``), schematic.
    * - D16
      - Without drain switches the pairs would join the two fine top plates through their floating sources after t_amp.
