@@ -13,7 +13,8 @@ save v(dvalid) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cp4) v(vcm
 save v(xdut.xanalog.topp) v(xdut.xanalog.topn) v(xdut.xanalog.ftopp) v(xdut.xanalog.ftopn)
 save v(inp_s) v(inn_s)
 save v(xdut.xanalog.xamp.dp) v(xdut.xanalog.xamp.dn) v(xdut.xanalog.xamp.en)
-let t_step = 0.5n
+* steps of up to 0.1 ns, as in the gain bench
+let t_step = 0.1n
 let run_stop = t_first + 10*t_conv
 source benches/common/trim.ctl
 
