@@ -3,7 +3,7 @@ GRISA core_gain: residue gain of the residue_amp core alone at delay code 8, +-5
 .include blocks/fine_comparator.sp
 
 .param vcm_level = {vdd/2}
-.param ref_half = {0.4*1.114}
+.param ref_half = {0.4*1.107}
 .param residue = 0.05
 .param code = 8
 .param tclk = 5n

@@ -235,9 +235,10 @@ cw_cn3 cn3 vss 2f
 cw_cn4 cn4 vss 2f
 
 * attenuation match
-* The fine top plates carry about 10 % of parasitics (amplifier switches and routing), so the
-* coarse top plates get the same fraction. The test-mode reading then equals the residue gain.
-xcatt_p topp vss cap_cmim w=6.08u l=6.08u  $ about 56 fF, sets the coarse fraction equal to the fine one
-xcatt_n topn vss cap_cmim w=6.08u l=6.08u  $ about 56 fF, sets the coarse fraction equal to the fine one
+* The fine top plates carry about 9.7 % of parasitics (amplifier switches and routing), so the
+* coarse top plates get the same fraction at typical. The test-mode reading then equals the
+* residue gain there.
+xcatt_p topp vss cap_cmim w=5.68u l=5.68u  $ about 49 fF, sets the coarse fraction equal to the fine one
+xcatt_n topn vss cap_cmim w=5.68u l=5.68u  $ about 49 fF, sets the coarse fraction equal to the fine one
 
 .ends coarse_dac

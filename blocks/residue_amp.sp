@@ -77,21 +77,25 @@ xr_sn sn clamp vcm vss sg13_lv_nmos w=3u l=0.5u ng=1 as=0.87p ad=0.87p ps=6.58u 
 * Four starved falling stages. Each stage node discharges through a rail-gated NMOS and a
 * PMOS whose gate is on vss and whose well is on the node; the PMOS sees vdd/2 at the
 * inverter threshold, as the PMOS pair does, and the NMOS keeps the slow corner inside the window.
+* An off trim unit still loads its stage node through the parasitics of its floating bottom
+* node, 9 to 11 fF whether the node carries one unit or two, so a unit of dly0 to dly2 weighs
+* less than one of the two units of dly3. Those units are 2.60 um against 2.47 um, which makes
+* the step from code 7 to 8 about as large as its neighbours on the extracted core.
 
 * stage 1
 xpre1 a1 go vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ restores the node, not timed
 xsw1 x1 go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
 xrail1 a1 vdd x1 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ rail-gated starve, pair length, widened so heat and the skewed processes move the line as they move the pairs
 xpdn1 x1 vss a1 a1 sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ starve with its gate on vss, pair length, narrowed against the rail-gated NMOS
-xc1 a1 vss cap_cmim w=6.52u l=6.52u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
+xc1 a1 vss cap_cmim w=6.42u l=6.42u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
 xc1_3a a1 t1_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
 xc1_3b a1 t1_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
 xt1_3 t1_3 dly3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ trim switch, scaled with its units
 xh1_3 t1_3 release3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
-xc1_2a a1 t1_2 cap_cmim w=2.47u l=2.47u  $ trim unit of dly2
+xc1_2a a1 t1_2 cap_cmim w=2.60u l=2.60u  $ trim unit of dly2, larger than a dly3 unit (see above)
 xt1_2 t1_2 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
 xh1_2 t1_2 release2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
-xc1_1a a1 t1_1 cap_cmim w=2.47u l=2.47u  $ trim unit of dly1
+xc1_1a a1 t1_1 cap_cmim w=2.60u l=2.60u  $ trim unit of dly1, larger than a dly3 unit (see above)
 xt1_1 t1_1 dly1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
 xh1_1 t1_1 release1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
 xinv1 b1 a1 vdd vss sg13g2_inv_1
@@ -101,15 +105,15 @@ xpre2 a2 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18
 xsw2 x2 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
 xrail2 a2 vdd x2 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ rail-gated starve, pair length, widened so heat and the skewed processes move the line as they move the pairs
 xpdn2 x2 vss a2 a2 sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ starve with its gate on vss, pair length, narrowed against the rail-gated NMOS
-xc2 a2 vss cap_cmim w=6.52u l=6.52u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
+xc2 a2 vss cap_cmim w=6.42u l=6.42u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
 xc2_3a a2 t2_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
 xc2_3b a2 t2_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
 xt2_3 t2_3 dly3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ trim switch, scaled with its units
 xh2_3 t2_3 release3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
-xc2_2a a2 t2_2 cap_cmim w=2.47u l=2.47u  $ trim unit of dly2
+xc2_2a a2 t2_2 cap_cmim w=2.60u l=2.60u  $ trim unit of dly2, larger than a dly3 unit (see above)
 xt2_2 t2_2 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
 xh2_2 t2_2 release2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
-xc2_0a a2 t2_0 cap_cmim w=2.47u l=2.47u  $ trim unit of dly0
+xc2_0a a2 t2_0 cap_cmim w=2.60u l=2.60u  $ trim unit of dly0, larger than a dly3 unit (see above)
 xt2_0 t2_0 dly0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
 xh2_0 t2_0 release0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
 xinv2 b2 a2 vdd vss sg13g2_inv_1
@@ -119,15 +123,15 @@ xpre3 a3 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18
 xsw3 x3 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
 xrail3 a3 vdd x3 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ rail-gated starve, pair length, widened so heat and the skewed processes move the line as they move the pairs
 xpdn3 x3 vss a3 a3 sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ starve with its gate on vss, pair length, narrowed against the rail-gated NMOS
-xc3 a3 vss cap_cmim w=6.52u l=6.52u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
+xc3 a3 vss cap_cmim w=6.42u l=6.42u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
 xc3_3a a3 t3_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
 xc3_3b a3 t3_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
 xt3_3 t3_3 dly3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ trim switch, scaled with its units
 xh3_3 t3_3 release3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
-xc3_2a a3 t3_2 cap_cmim w=2.47u l=2.47u  $ trim unit of dly2
+xc3_2a a3 t3_2 cap_cmim w=2.60u l=2.60u  $ trim unit of dly2, larger than a dly3 unit (see above)
 xt3_2 t3_2 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
 xh3_2 t3_2 release2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
-xc3_1a a3 t3_1 cap_cmim w=2.47u l=2.47u  $ trim unit of dly1
+xc3_1a a3 t3_1 cap_cmim w=2.60u l=2.60u  $ trim unit of dly1, larger than a dly3 unit (see above)
 xt3_1 t3_1 dly1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
 xh3_1 t3_1 release1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
 xinv3 b3 a3 vdd vss sg13g2_inv_1
@@ -137,12 +141,12 @@ xpre4 a4 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18
 xsw4 x4 b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ switch only, drop small against the starving devices
 xrail4 a4 vdd x4 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ rail-gated starve, pair length, widened so heat and the skewed processes move the line as they move the pairs
 xpdn4 x4 vss a4 a4 sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ starve with its gate on vss, pair length, narrowed against the rail-gated NMOS
-xc4 a4 vss cap_cmim w=6.52u l=6.52u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
+xc4 a4 vss cap_cmim w=6.42u l=6.42u  $ fixed MIM, so t_amp follows the fine DAC's MIM; sized with the drawn wiring on the node (about 16 fF) and the trim holds, so codes 1 to 14 cover the operating range on the extracted core
 xc4_3a a4 t4_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
 xc4_3b a4 t4_3 cap_cmim w=2.47u l=2.47u  $ trim unit of dly3
 xt4_3 t4_3 dly3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ trim switch, scaled with its units
 xh4_3 t4_3 release3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
-xc4_2a a4 t4_2 cap_cmim w=2.47u l=2.47u  $ trim unit of dly2
+xc4_2a a4 t4_2 cap_cmim w=2.60u l=2.60u  $ trim unit of dly2, larger than a dly3 unit (see above)
 xt4_2 t4_2 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ trim switch, scaled with its units
 xh4_2 t4_2 release2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum size, restores the node within the 50 ns that go is low
 xinv4 b4 a4 vdd vss sg13g2_inv_1

@@ -175,7 +175,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
    * - D18
      - The trim targets the reading, the rows judge the probed gain, and the attenuation fractions of the two DACs were not bound.
      - serious
-     - The first reading at code 8 centres the five codes. The trim step is about 1.3 % a code. The coarse top plates get a fixed cap_cmim, so their parasitic fraction equals the fine one, which the amplifier's switches and routing raise to about 11 %. The references rise to 1.13 times 0.4 V to keep full scale.
+     - The first reading at code 8 centres the five codes. The trim step is about 1.3 % a code. The coarse top plates get a fixed cap_cmim, so their parasitic fraction equals the fine one at typical, which the amplifier's switches and routing raise to about 9.7 %. The references rise to 1.107 times 0.4 V to keep full scale (E24).
      - ``gain`` and ``testmode`` at every corner.
    * - D19
      - The CPU plan was not rebuilt from the counted conversions.
@@ -260,7 +260,7 @@ The landing that met every locked row was read as a design review: the residue a
    * - E12
      - The trim range ended at ff, 1.08 V, 85 C (code 15, the last, for 3.950), with nothing left for mismatch.
      - serious
-     - The gain at a fixed code was tabulated over the 20 points first (22.8 % spread at code 8 against about 20 % from code 0 to 15). The delay line now starves through a wider rail-gated NMOS (0.3 um) and a narrower PMOS (0.4 um), which follow the pairs over heat and the skewed processes, and its trim units are 2.47 um squares. The production trim then picks codes 1 to 13 over the 20 points, so each keeps a spare code at each end, and 18 of them land within 2 % of 4. ss, 1.08 V, 85 C and sf, 1.32 V, 85 C read 4.104 and 4.094, where the fit crosses 4 exactly between two codes and the rule rounds up. They stand in ``signoff/pending``. Three attempts are recorded in ``doc/attempts/trim_range.rst``.
+     - The gain at a fixed code was tabulated over the 20 points first (22.8 % spread at code 8 against about 20 % from code 0 to 15). The delay line now starves through a wider rail-gated NMOS (0.3 um) and a narrower PMOS (0.4 um), which follow the pairs over heat and the skewed processes, and its trim units are 2.47 um squares for ``dly3`` and 2.60 um for the other bits (E24). The production trim then picks codes 2 to 14 over the 20 points, so each keeps a spare code at each end, and all 20 land within 2 % of 4. Four attempts are recorded in ``doc/attempts/trim_range.rst``.
      - ``make range`` (``blocks/tb/range_results.txt``, ``blocks/tb/range_fixed.txt``).
    * - E13
      - The schematic delay line lacked the wiring that its MIM loads were sized with, so its block benches ran about 15 % fast, and t_amp at code 15 of the extracted core at ss, 1.08 V was not shown.
@@ -300,7 +300,7 @@ The landing that met every locked row was read as a design review: the residue a
    * - E20
      - At a fixed code the gain spreads by 17 to 24 % over the operating range, more than four bits of a 1.2 % step cover.
      - serious
-     - See E12. The step is now 1.2 to 1.8 % a code, which covers the spread with a spare code at each end but leaves the trim coarser than the 1.2 % that the SNDR stretch wants. A fifth, finer bit driven by the calibration register belongs to the sequencer's revision.
+     - See E12. The step is now 1.0 to 2.2 % a code at typical, and 2.9 % from code 3 to 4, which covers the spread with a spare code at each end but leaves the trim coarser than the 1.2 % that the SNDR stretch wants. A fifth, finer bit driven by the calibration register belongs to the sequencer's revision.
      - ``make range``; the fifth bit is pending.
    * - E21
      - ``cal`` moving while ``en`` is high can put the register's reset code on the delay line, switch trim capacitors during integration and hand the radio test words as data.
@@ -317,3 +317,8 @@ The landing that met every locked row was read as a design review: the residue a
      - serious
      - Not built yet (sequencer). A decided flag per bit.
      - Pending: ``testmode``, ``gain``, ``logic``.
+   * - E24
+     - Trim at typical: code 8, gain 4.087. Reading 0.64 % low, 2.6 % step from 7 to 8, 0.5 ns steps.
+     - moderate
+     - 49 fF coarse MIM, larger ``dly0`` to ``dly2`` units, codes two apart, 0.1 ns steps.
+     - ``gain``; ``make range``.

@@ -397,7 +397,6 @@ def draw(library, devices):
             units = [u for u in devices if re.fullmatch(rf"xc{k}_{code}[a-z]", u)]
             trims.setdefault(k, []).append((f"dly{code}", nets[0], name, units))
     fixed_l = devices["xc1"][1]
-    unit_w, unit_l = devices[trims[1][0][3][0]][:2]
 
     max_n = max(size(d)[0] for d in devices if devices[d][3] == "sg13_lv_nmos")
     max_p = max(size(d)[0] for d in devices if devices[d][3] == "sg13_lv_pmos")
@@ -639,6 +638,7 @@ def draw(library, devices):
         covers = []
         for i, (code, node, switch, units) in enumerate(trims[k]):
             rows = (len(units) + 1) // 2
+            unit_w, unit_l = devices[units[0]][:2]
             height = 1.2 + rows * unit_l + (rows - 1) * 0.6
             b.box(METAL5, x0, y, x0 + 1.8 + 2 * unit_w, y + height, node)
             for n, unit in enumerate(units):

@@ -1,7 +1,7 @@
 """The production trim rule, checked against what trim.ctl logged.
 
-The rule: a pair at the first code predicts the code; one conversion at each of the five
-codes centred on the prediction; a least-squares line through those five fine codes; the
+The rule: a pair at the first code predicts the code; one conversion at each of five codes
+two apart, centred on the prediction; a least-squares line through those five fine codes; the
 code whose reading on the line is nearest the target."""
 
 import math
@@ -11,6 +11,8 @@ from .records import BenchError, read_rows
 STEP_UP_BIT = 256
 LAST_CODE = 15
 CONVERSIONS = 7
+PLANNED = 5
+SPACING = 2
 
 
 def reading(word_up, word_down):
@@ -25,7 +27,7 @@ def reading(word_up, word_down):
 
 
 def planned_codes(first_code, first_reading, target, step, tie=0.0):
-    """The five codes centred on the code that the first reading predicts, within 0 to 15.
+    """Five codes two apart, centred on the code that the first reading predicts, within 0 to 15.
 
     tie moves the rounding point, so that a caller can try both sides of a prediction
     that lands within rounding error of a half code.
@@ -33,8 +35,9 @@ def planned_codes(first_code, first_reading, target, step, tie=0.0):
     if first_reading <= 0:
         raise BenchError(f"the first test-mode reading is {first_reading:g}")
     predicted = math.floor(first_code + (target / first_reading - 1) / step + 0.5 + tie)
-    lowest = min(max(predicted - 2, 0), LAST_CODE - 4)
-    return list(range(lowest, lowest + 5))
+    span = (PLANNED - 1) * SPACING
+    lowest = min(max(predicted - span // 2, 0), LAST_CODE - span)
+    return list(range(lowest, lowest + span + 1, SPACING))
 
 
 def fine_code(word):

@@ -198,9 +198,10 @@ class TrimResult:
 
 def trim(model, parameters):
     """The production trim rule on the model: a pair at the first code, one conversion at each
-    of the five codes it predicts, a line through them and the code nearest the target. The
-    input is shorted at vcm. The second run repeats the first pair, which the fixed seeds make
-    identical, so that every trim conversion comes from one run from reset."""
+    of five codes two apart around the code it predicts, a line through them and the code
+    nearest the target. The input is shorted at vcm. The second run repeats the first pair,
+    which the fixed seeds make identical, so that every trim conversion comes from one run
+    from reset."""
     first_code, step, target = trim_constants()
     pair = [(True, first_code, 0.0), (True, first_code, 0.0)]
     first = model.run(parameters, pair)

@@ -71,19 +71,21 @@ def test_reading_with_swapped_steps_fails():
 
 
 def test_planned_codes_centre_on_the_prediction():
-    assert planned_codes(8, 4.0, 4.0, 0.012) == [6, 7, 8, 9, 10]
-    # 4/3.8 - 1 = 5.3 %, 4.4 steps above code 8
-    assert planned_codes(8, 3.8, 4.0, 0.012) == [10, 11, 12, 13, 14]
+    assert planned_codes(8, 4.0, 4.0, 0.012) == [4, 6, 8, 10, 12]
+    # 4/3.9 - 1 = 2.6 %, 2.1 steps above code 8
+    assert planned_codes(8, 3.9, 4.0, 0.012) == [6, 8, 10, 12, 14]
+    # 4/4.1 - 1 = -2.4 %, 2.0 steps below code 8
+    assert planned_codes(8, 4.1, 4.0, 0.012) == [2, 4, 6, 8, 10]
 
 
 def test_planned_codes_stay_within_the_code_range():
-    assert planned_codes(8, 3.5, 4.0, 0.012) == [11, 12, 13, 14, 15]
-    assert planned_codes(8, 4.6, 4.0, 0.012) == [0, 1, 2, 3, 4]
+    assert planned_codes(8, 3.5, 4.0, 0.012) == [7, 9, 11, 13, 15]
+    assert planned_codes(8, 4.6, 4.0, 0.012) == [0, 2, 4, 6, 8]
 
 
 def test_fit_of_single_conversions_and_choice():
-    # F = 128 + s (32 + 0.5 (c - 8)): readings 3.75 to 4.25 over codes 6 to 10, offset 128
-    codes = [6, 7, 8, 9, 10]
+    # F = 128 + s (32 + 0.5 (c - 8)): readings 3.5 to 4.5 over codes 4 to 12, offset 128
+    codes = [4, 6, 8, 10, 12]
     signs = [-1, 1, -1, 1, -1]
     words = [(256 if sign < 0 else 0) + 128 + sign * (32 + 0.5 * (code - 8)) for code, sign in zip(codes, signs)]
     centre, offset, level, slope = fit_singles(codes, words)
@@ -130,10 +132,10 @@ def write_trim(folder, gain_at_8, codes, chosen, step_per_code=0.012, offset=0):
 
 
 def test_trim_reads_one_conversion_a_code(tmp_path):
-    # 3.94 at code 8 predicts code 9 (1.3 steps), so 7 to 11 are read, one conversion each
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
+    # 3.94 at code 8 predicts code 9 (1.3 steps), so 5 to 13 are read, one conversion each
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13], 9)
     trim = read_trim(tmp_path)
-    assert trim.codes == [7, 8, 9, 10, 11]
+    assert trim.codes == [5, 7, 9, 11, 13]
     assert trim.conversions == 7
     assert trim.code == 9
     assert trim.first_reading == reading(*trim_words(3.94, 0.012, 8))
@@ -142,42 +144,43 @@ def test_trim_reads_one_conversion_a_code(tmp_path):
 
 
 def test_trim_fit_drops_the_fine_offset(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9, offset=5)
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13], 9, offset=5)
     trim = read_trim(tmp_path)
     assert trim.code == 9
     assert trim.offset == pytest.approx(133, abs=1)
     assert [round(value, 2) for _, value in trim.singles()] == pytest.approx(
-        [3.94 * (1 + 0.012 * (code - 8)) for code in range(7, 12)], abs=0.07)
+        [3.94 * (1 + 0.012 * (code - 8)) for code in range(5, 14, 2)], abs=0.07)
 
 
 def test_trim_of_a_low_gain_reads_the_top_codes(tmp_path):
-    write_trim(tmp_path, 3.7, [8, 11, 12, 13, 14, 15], 15)
+    write_trim(tmp_path, 3.6, [8, 7, 9, 11, 13, 15], 15)
     trim = read_trim(tmp_path)
-    assert trim.codes == [11, 12, 13, 14, 15]
+    assert trim.codes == [7, 9, 11, 13, 15]
     assert trim.conversions == 7
     assert trim.code == 15
 
 
 def test_trim_reading_other_codes_fails(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 6, 7, 8, 9, 10], 9)
+    # neighbouring codes, as the rule read them before its codes were spread two apart
+    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
     with pytest.raises(BenchError):
         read_trim(tmp_path)
 
 
 def test_trim_with_a_conversion_too_many_fails(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11, 11], 9)
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13, 13], 9)
     with pytest.raises(BenchError):
         read_trim(tmp_path)
 
 
 def test_trim_choice_the_rule_would_not_make_fails(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 10)
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13], 10)
     with pytest.raises(BenchError):
         read_trim(tmp_path)
 
 
 def test_trim_without_its_choice_fails(tmp_path):
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13], 9)
     (tmp_path / "trim_choice.txt").unlink()
     with pytest.raises(BenchError):
         read_trim(tmp_path)
@@ -212,7 +215,7 @@ def convert_folder(tmp_path, words, chosen=9):
                                                 547, 613, 678, 743, 809, 874, 939, 1004)] + [0.9, -0.9]
     write(tmp_path / "conversions.txt",
           [[k + 1, (k + 1) * 100e-9, vin, vin, vin, word] for k, (vin, word) in enumerate(zip(inputs, words))])
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], chosen)
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13], chosen)
     return [ideal_code(vin) for vin in inputs]
 
 
@@ -311,7 +314,7 @@ def test_probe_rows_of_the_old_width_fail(tmp_path):
 
 
 def gain_folder(tmp_path, first, trimmed, untrimmed):
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13], 9)
     words_up, words_down = trim_words(3.94, 0.012, 8)
     first = [(words_up, *first[0][1:]), (words_down, *first[1][1:])]
     write(tmp_path / "probes_first.txt", probe_rows(first))
@@ -353,7 +356,7 @@ def linearity_folder(tmp_path, words, coarse):
     write(tmp_path / "probes.txt",
           probe_rows([(word, sums, 0.05 if k % 2 == 0 else -0.05, 0.0)
                       for k, (word, sums) in enumerate(zip(words, coarse))]))
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13], 9)
     write(tmp_path / "linearity_pairs.txt", [[index, 2 * index + 1, 2 * index + 2] for index in range(4)])
     return inputs
 
@@ -394,7 +397,7 @@ def test_linearity_uses_the_last_two_inputs_of_each_walk(tmp_path):
     write(tmp_path / "conversions.txt",
           [[k + 1, (k + 1) * 100e-9, vin, vin, vin, word] for k, (vin, word) in enumerate(zip(inputs, words))])
     write(tmp_path / "probes.txt", probe_rows([(word, sums, 0.05, 0.0) for word, sums in zip(words, coarse)]))
-    write_trim(tmp_path, 3.94, [8, 7, 8, 9, 10, 11], 9)
+    write_trim(tmp_path, 3.94, [8, 5, 7, 9, 11, 13], 9)
     write(tmp_path / "linearity_pairs.txt", [[0, 2, 3], [1, 4, 5], [2, 6, 7], [3, 8, 9]])
     figures = benches.linearity(tmp_path)
     assert figures["fit_error_lsb"] < 1

@@ -199,7 +199,7 @@ def test_trim_finds_the_code_where_the_gain_is_four(model):
     trimmed = run.trim(model, parameters)
     assert trimmed.code == 5
     assert trimmed.trim.first_reading == pytest.approx(4.144, abs=1 / 16)
-    assert trimmed.schedule[2:] == [(True, code, 0.0) for code in range(3, 8)]
+    assert trimmed.schedule[2:] == [(True, code, 0.0) for code in range(1, 10, 2)]
 
 
 def test_trim_fails_on_a_gain_that_falls_with_the_code(model):
@@ -247,8 +247,8 @@ class RecordedWords:
 
 
 def test_trim_rounds_a_tie_up_as_the_benches_do():
-    # These words put the target on code 6.5 of the fitted line (readings 3.96875 and 4.03125),
-    # where trim.ctl takes floor(6.5 + 0.5) = 7.
-    trimmed = run.trim(RecordedWords([350, 160, 353, 158, 352, 159, 351]), None)
-    assert [code for _, code, _ in trimmed.schedule] == [8, 8, 3, 4, 5, 6, 7]
-    assert trimmed.code == 7
+    # These words put the target on code 5.5 of the fitted line (readings 3.9875 and 4.0125),
+    # where trim.ctl takes floor(5.5 + 0.5) = 6.
+    trimmed = run.trim(RecordedWords([352, 160, 352, 160, 351, 160, 350]), None)
+    assert [code for _, code, _ in trimmed.schedule] == [8, 8, 4, 6, 8, 10, 12]
+    assert trimmed.code == 6

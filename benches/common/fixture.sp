@@ -19,7 +19,7 @@
 
 * references
 .param vcm_level = {vdd/2}
-.param ref_scale = 1.114
+.param ref_scale = 1.107
 .param ref_half = {0.4*ref_scale}
 
 * source resistance and pad capacitance of the clock and control pins

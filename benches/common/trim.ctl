@@ -6,11 +6,13 @@
 *
 * Test mode steps up and down in turn from reset. The first pair, at trim_first_code,
 * gives the reading (F_down - F_up)/16 that predicts the code. One conversion then runs
-* at each of the five codes centred on that prediction, and a least-squares fit of
+* at each of five codes two apart, centred on that prediction, and a least-squares fit of
 *   F = m + s (a + b x),   x = c - c0,   s = -1 on a step up and +1 on a step down,
 * through their fine codes F gives the reading (a + b x)/8 at every code c. The fine
 * path's offset m drops out as it does within a pair, and seven conversions do the work
-* of a pair at each code.
+* of a pair at each code. Codes two apart move each fine code by about one count, where
+* neighbouring codes move it by half a count, so the quantisation leaves the line's slope
+* and its crossing of the target far less uncertain.
 
 * first pair at the first code
 let dly_now = trim_first_code
@@ -26,21 +28,21 @@ let first_reading = pair_reading
 echo "$&trim_first_code $&word_up" > trim.txt
 echo "$&trim_first_code $&word_down" >> trim.txt
 let predicted = floor(trim_first_code + (trim_target/first_reading - 1)/trim_step + 0.5)
-let lowest = predicted - 2
+let lowest = predicted - 4
 if lowest lt 0
   let lowest = 0
 end
-if lowest gt 11
-  let lowest = 11
+if lowest gt 7
+  let lowest = 7
 end
-let centre = lowest + 2
+let centre = lowest + 4
 
 * one conversion at each of the five codes
-let codes = vector(5) + lowest
+let codes = lowest + 2*vector(5)
 let words = vector(5)*0
 let item = 0
 while item lt 5
-  let dly_value = lowest + item
+  let dly_value = lowest + 2*item
   source benches/common/set_code.ctl
   let trim_end = trim_end + 1
   let pin_at = t_first + trim_end*t_conv - t_move

@@ -133,7 +133,7 @@ def trim(config, out, jobs, points):
                      f"{figures['gain_trimmed']:.4f} | "
                      f"{figures['drain_cm']:.4f} | {'yes' if inside else 'no'} | {'yes' if spare else 'no'} |")
     lines += ["", "The untrimmed gain is the trim's first pair, the first after reset. The code on the fitted "
-              "line is where the five-code fit reaches a reading of 4, before rounding and clipping to 0 to 15.",
+              "line is where the fit through the five trim codes reaches a reading of 4, before rounding and clipping to 0 to 15.",
               "", f"{len(points) - failures} of {len(points)} points within 2 % of 4 with a code to spare "
               f"at each end."]
     return lines, failures

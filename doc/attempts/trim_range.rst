@@ -21,4 +21,7 @@ The trim must bring the residue gain within 2 % of 4 at every operating point th
      - A larger share of the line's current in the rail-gated NMOS makes t_amp follow heat and the skewed processes as the pairs' gm does. Going further (0.5 um and 0.2 um) made ss, 1.08 V, -20 C the lowest point and widened the spread again (23.0 %).
    * - 3. Attempt 2 with trim units of 2.47 um, switches 1.5 times wider and the fixed MIM sized on the extracted core (6.52 um), drawn and extracted
      - Spread about 21 % at a fixed code, step 1.2 % a code at ff, 1.32 V, 85 C to about 1.8 % at the slow corner. At the four extreme points the core reaches 4.08 at code 14 (sf, 1.08 V, -20 C, 4.134) and stays under it at code 1 (fs, 1.32 V, -20 C, 4.027), about 1.3 % to spare at each end. t_amp at code 15 at ss, 1.08 V, 85 C is 10.64 ns against the 12.5 ns window (``core_gain``, extracted core).
-     - Kept. The step is coarser than the 1.2 % that the trim's precision wants, so the rounding of the production rule alone can leave up to about 0.9 %. A fifth, finer trim bit driven by the calibration register is the way to both.
+     - Kept until attempt 4. The step is coarser than the 1.2 % that the trim's precision wants, so the rounding of the production rule alone can leave up to about 0.9 %. A fifth, finer trim bit driven by the calibration register is the way to both.
+   * - 4. The coarse top-plate MIM at 49 fF, so the test-mode reading equals the gain at typical, units of ``dly0`` to ``dly2`` at 2.60 um so that the step from code 7 to 8 matches its neighbours, the fixed MIM at 6.42 um to centre the range again, and a trim that reads its five codes two apart, drawn and extracted
+     - All 20 points within 2 % of 4, the farthest 1.31 % high (ss, 1.08 V, -20 C), with codes 2 to 14 chosen, so every point keeps a spare code at each end (``make range``). Codes 0 to 15 span 24.5 to 30.5 % at one point against a spread of 18.9 to 20.4 % at a fixed code (``make range-fixed``).
+     - Kept. The fit through five neighbouring codes often crossed 4 on a half code and the 7 to 8 step was 2.6 %, so rounding and the reading's 0.6 % offset could add up past the window. Smaller ``dly3`` units (2.32 um) evened the same step but took about 7 % off the range and put the slow corner at code 14 or 15 on the core, so the single units grew instead.
