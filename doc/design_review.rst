@@ -175,7 +175,7 @@ The first cut was read as a design review, with its netlists, benches, sign-off 
    * - D18
      - The trim targets the reading, the rows judge the probed gain, and the attenuation fractions of the two DACs were not bound.
      - serious
-     - The first reading at code 8 centres the five codes. The trim step is about 1.3 % a code. The coarse top plates get a fixed cap_cmim, so their parasitic fraction equals the fine one at typical, which the amplifier's switches and routing raise to about 9.7 %. The references rise to 1.107 times 0.4 V to keep full scale (E24).
+     - The first reading at code 8 centres the five codes. The trim step is about 1.5 % a code on average (E20). The coarse top plates get a fixed cap_cmim, so their parasitic fraction equals the fine one at typical, which the amplifier's switches and routing raise to about 9.7 %. The references rise to 1.107 times 0.4 V to keep full scale (E24).
      - ``gain`` and ``testmode`` at every corner.
    * - D19
      - The CPU plan was not rebuilt from the counted conversions.

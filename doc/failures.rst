@@ -114,4 +114,4 @@ Each failure met while building GRISA, with its cause and the fix. Figures name 
      - Each bridge output drives its net through 1 kohm, about the output resistance of a kit X1 cell, which adds about 10 ps to an edge into a buffer input and its wire. The ringing falls to 27 nA, the output words, coarse sums and readings of ``testmode`` at three corners and of ``gain`` at typical are unchanged, and the probed gains move by 0.06 to 0.14 %. With the resistors the same 13-cycle sine completes its 32 conversions at the slow corner on the same earlier core (design run). An intermediate version of the redrawn core completed it without them too, so the stress runs are the check that stays. Trapezoidal integration with ``xmu=0.45`` damped the ringing to 5.1 uA but moved the probed gain by -0.77 % and the reading by one count, so it was not kept.
    * - The trimmed gain at typical was 4.087, above the 4.08 limit, where the ``gain`` bench had read 4.077 (``gain`` at typical at 0.1 ns steps, design run on the circuits of commit 62bd511). The trim chose code 8 on a fit that crossed 4 exactly between codes 7 and 8.
      - Four causes added up. The bench integrated at up to 0.5 ns, which moves one pair's probed gain by up to 0.8 %. The 56 fF on the coarse top plates had been sized on an earlier core, and the coarse parasitic fraction was 10.26 % against 9.69 % for the fine one (the model's charge-step runs at typical), so the test-mode reading sat 0.64 % below the gain. The trim DAC's step from code 7 to 8 was 2.6 % against 1.1 to 1.4 % at its neighbours, because an off unit still loads its stage node through 9 to 11 fF of bottom-node parasitics, which do not grow with the unit count, so each of the two units of ``dly3`` weighed more than a unit of ``dly0`` to ``dly2`` (``core_gain`` at every code, extracted core). Five neighbouring trim codes move each fine code by only half a count a code, so the fit's crossing was uncertain by about 0.4 of a code and often fell on a half code. The model, which read the amplifier at codes 0, 4, 8, 12 and 15 and interpolated, put its gain at code 7 1.2 % above the transistors'.
-     - The ``gain`` and ``trim_range`` decks integrate at up to 0.1 ns. The coarse top-plate MIM is 5.68 um (49 fF), which makes the two fractions equal at typical, and the references are 1.107 times 0.4 V. The units of ``dly0`` to ``dly2`` are 2.60 um squares against 2.47 um for ``dly3``. The trim reads its five codes two apart. The model reads the amplifier at both ends of each run of codes with ``dly3`` and ``dly2`` held (0, 3, 4, 7, 8, 11, 12, 15). Smaller ``dly3`` units (2.32 um) also evened the step but took about 7 % off the trim range and left the slow corner at code 14 or 15 on the core, so they were not kept. The remaining uneven steps (3 to 4 and 11 to 12, about +0.5 and -0.5 of a step) come from coupling between the trim nodes of a stage, and stand in ``signoff/pending``.
+     - The ``gain`` and ``trim_range`` decks integrate at up to 0.1 ns. The coarse top-plate MIM is 5.68 um (49 fF), which makes the two fractions equal at typical, and the references are 1.107 times 0.4 V. The units of ``dly0`` to ``dly2`` are 2.60 um squares against 2.47 um for ``dly3``, and the fixed MIM of each stage went from 6.52 to 6.42 um to centre the wider range. The trim reads its five codes two apart. The model reads the amplifier at both ends of each run of codes with ``dly3`` and ``dly2`` held (0, 3, 4, 7, 8, 11, 12, 15). Smaller ``dly3`` units (2.32 um) also evened the step but took about 7 % off the trim range and left the slow corner at code 14 or 15 on the core, so they were not kept. The remaining uneven steps (3 to 4 and 11 to 12, about +0.5 and -0.5 of a step) come from coupling between the trim nodes of a stage, and stand in ``signoff/pending``.

@@ -24,8 +24,9 @@ EDGE = 50e-12
 COARSE_UNITS = (8, 4, 2, 1, 1)
 FINE_UNITS = (64, 32, 16, 8, 4, 2, 1)
 # Both ends of each run of codes with dly3 and dly2 held, since the gain steps unevenly where
-# either turns over (7 to 8 by about 2.5 % against 1.2 to 1.9 % elsewhere, extracted core) and
-# the model interpolates in a straight line between the codes it reads.
+# either turns over (3 to 4 by about 2.9 % and 11 to 12 by about 0.6 % at typical, against
+# 1.0 to 2.2 % elsewhere, extracted core) and the model interpolates in a straight line
+# between the codes it reads.
 AMP_CODES = (0, 3, 4, 7, 8, 11, 12, 15)
 AMP_RESIDUES = (-0.1, -0.05, 0.05, 0.1)
 CHORD_RESIDUE = 0.05

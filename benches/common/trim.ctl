@@ -12,7 +12,7 @@
 * path's offset m drops out as it does within a pair, and seven conversions do the work
 * of a pair at each code. Codes two apart move each fine code by about one count, where
 * neighbouring codes move it by half a count, so the quantisation leaves the line's slope
-* and its crossing of the target far less uncertain.
+* and its crossing of the target less uncertain.
 
 * first pair at the first code
 let dly_now = trim_first_code

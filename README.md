@@ -19,27 +19,27 @@ GRISA is a 10-bit, 10 MS/s pipelined SAR ADC channel on IHP SG13G2, built as a h
 The table is written by `doc/results.py` from the `spec/values.csv` files of a whole sign-off run. Rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons. The residue amplifier core is extracted from its layout in every row. The other blocks are schematics with junction areas and estimated wire loads.
 
 <!-- results:begin -->
-<!-- Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit d8fc39c; do not edit by hand. -->
+<!-- Written by doc/results.py from the spec/values.csv of the clean-clone CI run of commit f25a14c; do not edit by hand. -->
 
-Figures from the clean-clone CI run of commit d8fc39c.
+Figures from the clean-clone CI run of commit f25a14c.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | State |
 |---|---|---|---|---|---|---|
-| Residue gain of the drawn and extracted residue_amp core alone at delay code 8, a +-50 mV step from the coarse DAC's capacitance, loaded by the fine DAC and comparator | 3.5 to 4.5 | 4.152 | 3.805 | 4.045 | extracted | met |
+| Residue gain of the drawn and extracted residue_amp core alone at delay code 8, a +-50 mV step from the coarse DAC's capacitance, loaded by the fine DAC and comparator | 3.5 to 4.5 | 4.104 | 3.76 | 4 | extracted | met |
 | Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors | at most 24 LSB | 2 |  |  | schematic, core extracted | met |
-| Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors | at most 24 LSB | 2 | 3 | 3 | schematic, core extracted | met |
-| Residue gain at the untrimmed delay code 8, extracted core | 3.5 to 4.5 | 4.077 | 3.755 | 3.985 | schematic, core extracted | met |
-| Residue gain after trim (within 2 % of 4), extracted core | 3.92 to 4.08 | 4.077 | 4.012 | 4.027 | schematic, core extracted | met |
-| Eight DC inputs straddling coarse transitions, largest distance from their best-fit line, after trim, extracted core | at most 2 LSB | 0.8193 | 0.585 | 0.7078 | schematic, core extracted | met |
-| The linearity row in five fixed-seed mismatch samples at the typical corner | at most 2 LSB | 0.556, 0.361, 0.612, 0.499, 0.861 (5 samples) |  |  | schematic, core extracted | met |
-| Test-mode gain reading against the directly measured residue gain, transistors | at most 3 % | 0.3942 | 2.024 | 0.5064 | schematic, core extracted | met |
+| Largest code error against the ideal transfer, 16 DC inputs over full scale, trimmed, transistors | at most 24 LSB | 2 | 4 | 3 | schematic, core extracted | met |
+| Residue gain at the untrimmed delay code 8, extracted core | 3.5 to 4.5 | 4.042 | 3.723 | 3.958 | schematic, core extracted | met |
+| Residue gain after trim (within 2 % of 4), extracted core | 3.92 to 4.08 | 3.982 | 4.052 | 4.017 | schematic, core extracted | met |
+| Eight DC inputs straddling coarse transitions, largest distance from their best-fit line, after trim, extracted core | at most 2 LSB | 0.8193 | 0.6367 | 0.1181 | schematic, core extracted | met |
+| The linearity row in five fixed-seed mismatch samples at the typical corner | at most 2 LSB | 0.161, 0.611, 0.361, 0.621, 0.611 (5 samples) |  |  | schematic, core extracted | met |
+| Test-mode gain reading against the directly measured residue gain, transistors | at most 3 % | 0.6365 | 0.5987 | 0.2707 | schematic, core extracted | met |
 | Third conversion after enable rises, distance from the settled code, transistors | at most 1 LSB | 0 | 0 | 0 | schematic, core extracted | met |
 | First conversion after enable rises, distance from the settled code, transistors | at most 1 LSB | 0 | 0 | 0 | schematic, core extracted | stretch, met |
-| Residue amplifier input-referred noise, an estimate from .noise, extracted core | at most 200 uV rms | 90.9 | 83.6 | 111 | schematic, core extracted | met |
-| SNDR of the real-number model at a near-Nyquist input, after trim | at least 56 dB | 60.73 | 59.87 | 59.16 | model, parameters from block runs (schematic, core extracted) | met |
-| SNDR of the real-number model at a near-Nyquist input, after trim | at least 59 dB | 60.73 | 59.87 | 59.16 | model, parameters from block runs (schematic, core extracted) | stretch, met |
-| Residue gain of the model against the transistor channel | at most 3 % | 0.06104 | 0.1894 | 0.2399 | model against transistors (schematic, core extracted) | met |
-| Power at 10 MS/s from every supply and reference, sequencer included, transistors | at most 0.6 mW | 0.4967 |  |  | schematic, core extracted | met |
+| Residue amplifier input-referred noise, an estimate from .noise, extracted core | at most 200 uV rms | 91.03 | 87.41 | 116.5 | schematic, core extracted | met |
+| SNDR of the real-number model at a near-Nyquist input, after trim | at least 56 dB | 59.6 | 59.77 | 59.79 | model, parameters from block runs (schematic, core extracted) | met |
+| SNDR of the real-number model at a near-Nyquist input, after trim | at least 59 dB | 59.6 | 59.77 | 59.79 | model, parameters from block runs (schematic, core extracted) | stretch, met |
+| Residue gain of the model against the transistor channel | at most 3 % | 0.006526 | 0.1173 | 0.318 | model against transistors (schematic, core extracted) | met |
+| Power at 10 MS/s from every supply and reference, sequencer included, transistors | at most 0.6 mW | 0.4965 |  |  | schematic, core extracted | met |
 | Current from every supply and reference with enable low and the clock running, transistors | at most 5 uA |  |  | 2.692 | schematic, core extracted | met |
 | Failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Outputs still unknown after reset in Icarus | at most 0 | 0 |  |  | RTL in Icarus | met |
@@ -48,7 +48,7 @@ Figures from the clean-clone CI run of commit d8fc39c.
 | Detailed-route violations of the sequencer | at most 0 | 0 |  |  | routed netlist, the flow's extraction | met |
 <!-- results:end -->
 
-Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 and 1023 for inputs 0.1 V beyond full scale. The interrupted conversion of the `enable` bench gives no `dvalid` at any corner. In the `power` run the output register takes the last fine decision 606 ps before the fine comparator's latch is cleared. The logic bench made 551,111 checks. The `gain` bench integrates at up to 0.1 ns, where the other channel decks take up to 0.5 ns, because at 0.5 ns one pair's probed gain moves by up to 0.8 %, a third of the trimmed row's window. The model meets the 59 dB SNDR stretch at every corner, with 59.16 dB at fast. The four planted faults are caught: a wrong net in the fine DAC (`tests/faults/fine_dac_msb_net.patch`) fails the test-mode row, a coarse DAC capacitor typed at the wrong size (`tests/faults/coarse_unit_size.patch`) takes the model's SNDR down to 48.6 to 51.2 dB, an upper clipping bound one too high (`tests/faults/clip_bound.patch`) fails the logic bench, and a well tap of the starving PMOS devices drawn to `vdd` (`tests/faults/starve_well_tap.patch`) fails LVS of the drawn core. The trim at the 20 operating points, the stress runs, the crossed corners and the device ratings of the sampler are in `doc/datasheet.rst`.
+Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 and 1023 for inputs 0.1 V beyond full scale. The interrupted conversion of the `enable` bench gives no `dvalid` at any corner. In the `power` run the output register takes the last fine decision 606 ps before the fine comparator's latch is cleared. The logic bench made 551,111 checks. The `gain` bench integrates at up to 0.1 ns, where the other channel decks take up to 0.5 ns, because at 0.5 ns one pair's probed gain moves by up to 0.8 %, a third of the trimmed row's window. The model meets the 59 dB SNDR stretch at every corner, with 59.60 dB at typical the lowest. The four planted faults are caught: a wrong net in the fine DAC (`tests/faults/fine_dac_msb_net.patch`) fails the test-mode row, a coarse DAC capacitor typed at the wrong size (`tests/faults/coarse_unit_size.patch`) takes the model's SNDR down to 49.4 to 50.5 dB, an upper clipping bound one too high (`tests/faults/clip_bound.patch`) fails the logic bench, and a well tap of the starving PMOS devices drawn to `vdd` (`tests/faults/starve_well_tap.patch`) fails LVS of the drawn core. The trim at the 20 operating points, the stress runs, the crossed corners and the device ratings of the sampler are in `doc/datasheet.rst`.
 
 ## Getting started
 
@@ -88,22 +88,22 @@ make test
 
 The benches use trapezoidal integration at `reltol=1e-3` with `vntol=1e-5` and `abstol=1e-10`. On the 440 ns test-mode deck at typical, run alone with each setting while designing, this took 25 % fewer Newton iterations than gear integration at `reltol=5e-4`, with the same codes and amplifier outputs within 0.4 mV, and it completed a mismatch sample that stopped with "Timestep too small" under gear integration at `reltol=1e-3` (`doc/failures.rst`). About 87 % of the CPU time is spent evaluating the 530 PSP devices of the channel, and a conversion costs about 33 s of CPU run alone and about 40 s when eight runs share the eight cores (design runs of copies of the `testmode` deck at typical, one alone and eight at once; the eight took 1.27 times as long as the one). Looser solver settings were tried and not kept, because they moved the amplifier output by up to 1.5 % (`doc/attempts/run_time.rst`).
 
-The table gives each run's elapsed time in the clean-clone CI run of commit d8fc39c, where up to eight runs shared eight cores (taken from the times of each run folder's first and last files), and for the block runs of the model benches their CPU time, which the benches log in `cpu.txt`.
+The table gives each run's elapsed time in the clean-clone CI run of commit f25a14c, where up to eight runs shared eight cores (taken from the times of each run folder's first and last files), and for the block runs of the model benches their CPU time, which the benches log in `cpu.txt`.
 
 | Bench | Run | Minutes a run |
 |---|---|---|
-| `convert` | 25 conversions (7 for trim, 18 inputs) | 11.4 to 11.8 |
-| `gain` | 11 conversions (7 for trim, two pairs) | 4.3 to 4.5 |
-| `linearity` | 15 to 19 conversions (7 for trim, 8 to 12 for the walks to the four transitions) | 6.5 to 7.6 at the corners and in four samples, 9.7 in sample 3 |
-| `testmode` | 4 conversions | 2.0 |
-| `enable` | 11 conversions (one interrupted) | 6.2 to 6.5 |
-| `noise` | .noise and a short transient | 0.1 to 0.3 |
-| `model` | block runs (134 to 137 s of CPU, 98 to 100 s of it the amplifier at five delay codes), then trim and 4096 conversions of the model in Icarus | 2.4 |
-| `agree` | the same block runs and one test-mode pair of the channel at 0.1 ns steps (62 to 65 s of CPU) | 3.0 to 3.1 |
-| `power` | 1 conversion, routed sequencer | 5.5, typical only |
-| `sleep` | 70 ns with `en` low, routed sequencer | 1.8, fast only |
+| `convert` | 25 conversions (7 for trim, 18 inputs) | 11.2 to 11.4 |
+| `gain` | 11 conversions (7 for trim, two pairs), steps of up to 0.1 ns | 4.9 to 5.3 |
+| `linearity` | 15 to 19 conversions (7 for trim, 8 to 12 for the walks to the four transitions) | 6.6 to 7.1 at the corners and in four samples, 9.0 in sample 3 |
+| `testmode` | 4 conversions | 1.8 to 2.0 |
+| `enable` | 11 conversions (one interrupted) | 5.6 to 6.1 |
+| `noise` | .noise and a short transient | 0.2 to 0.3 |
+| `model` | block runs (168 to 176 s of CPU, 138 to 146 s of it the amplifier at eight delay codes), then trim and 4096 conversions of the model in Icarus | 3.0 to 3.1 |
+| `agree` | the same block runs and one test-mode pair of the channel at 0.1 ns steps (52 to 60 s of CPU) | 3.3 to 3.5 |
+| `power` | 1 conversion, routed sequencer | 4.8, typical only |
+| `sleep` | 70 ns with `en` low, routed sequencer | 1.4, fast only |
 | `logic` | logic bench and reset test in Icarus | under 0.1 |
 | `flow` | OpenSTA on the routed sequencer, two corners | under 0.1 |
 | `core_gain` (`signoff/residue_amp.toml`) | 4 amplifications of the extracted core | under 1 at each corner |
 
-The whole CI run (`.ci/run`, with the build, the OpenROAD flow of the sequencer, the project's tests and both sign-off runs) took 28.5 minutes of wall time. The build, the tests and the sign-off of the drawn core took 1.9 minutes, the spec check of `signoff/grisa.toml` 22.1 minutes and its fault check 4.6 minutes, the three planted faults running side by side. A niced stress simulation of the earlier core ran beside it for most of its first 20 minutes. Every run took about 40 % less time than in the CI run of commit 153a5b6 (`convert` 11.4 to 11.8 minutes against 19.1 to 20.9), although the drawn core now holds 37 more transistors (trim holds and pair dummies), and the 41 resistors at the sequencer's outputs changed no run's speed in design runs (`doc/attempts/run_time.rst`). Both runs were on eight cores, but not on one machine, so the gain comes mostly from the machine and from the load beside each run. A second clean-clone CI run, of commit 0cd628e (documents only after d8fc39c), on the same machine with nothing beside it, gave identical figures and took 32.8 minutes of wall time (spec check 25.9 minutes, fault check 4.8, `convert` at slow 14.5 minutes against 11.8), so the 30 minutes aimed at are not held reliably and the item stays in `signoff/pending`. The flow of the sequencer takes about 1 minute of the build on 8 cores. The `power` bench simulates the routed sequencer, with its clock tree of sg13g2_buf_2 and the capacitance that the flow extracted on every net, and leaves out the power of the clock and pin sources, the other corners and a moving input.
+The whole CI run (`.ci/run`, with the build, the OpenROAD flow of the sequencer, the project's tests and both sign-off runs) took 28.4 minutes of wall time in the clean-clone run of commit f25a14c, on eight cores with nothing beside it. The spec check of `signoff/grisa.toml` took 21.7 minutes and its fault check 4.8 minutes, the three planted faults running side by side. The `gain` bench now integrates at up to 0.1 ns and the model reads the amplifier at eight delay codes, which lengthened those runs by about a fifth and a quarter, but neither lies on the longest path, which is `convert` and the linearity samples. Two earlier clean-clone runs, of commits d8fc39c and 0cd628e with identical circuits, took 28.5 and 32.8 minutes on one machine (`convert` at slow 11.8 and 14.5 minutes), so the machine's own speed moves a run by about 15 %, and the 30 minutes aimed at are not held reliably. The item stays in `signoff/pending`. The flow of the sequencer takes about 1 minute of the build on 8 cores. The `power` bench simulates the routed sequencer, with its clock tree of sg13g2_buf_2 and the capacitance that the flow extracted on every net, and leaves out the power of the clock and pin sources, the other corners and a moving input.
