@@ -13,8 +13,8 @@ save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(d
 save v(dvalid) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cp4) v(vcm)
 save v(xdut.xanalog.topp) v(xdut.xanalog.topn) v(xdut.xanalog.ftopp) v(xdut.xanalog.ftopn)
 save v(inp_s) v(inn_s)
-* Steps of up to 0.1 ns: at 0.5 ns the probed chord gain of one pair moves by up to
-* 0.8 % from run to run of the same circuit, a third of the row's window.
+* Steps of up to 0.1 ns: at 0.5 ns the probed chord gain of one pair came out up to 0.8 %
+* off a run held to 0.1 ns, a third of the row's window.
 let t_step = 0.1n
 let run_stop = t_first + 12*t_conv
 source benches/common/trim.ctl

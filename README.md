@@ -48,7 +48,7 @@ Figures from the clean-clone CI run of commit f25a14c.
 | Detailed-route violations of the sequencer | at most 0 | 0 |  |  | routed netlist, the flow's extraction | met |
 <!-- results:end -->
 
-Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 and 1023 for inputs 0.1 V beyond full scale. The interrupted conversion of the `enable` bench gives no `dvalid` at any corner. In the `power` run the output register takes the last fine decision 606 ps before the fine comparator's latch is cleared. The logic bench made 551,111 checks. The `gain` bench integrates at up to 0.1 ns, where the other channel decks take up to 0.5 ns, because at 0.5 ns one pair's probed gain moves by up to 0.8 %, a third of the trimmed row's window. The model meets the 59 dB SNDR stretch at every corner, with 59.60 dB at typical the lowest. The four planted faults are caught: a wrong net in the fine DAC (`tests/faults/fine_dac_msb_net.patch`) fails the test-mode row, a coarse DAC capacitor typed at the wrong size (`tests/faults/coarse_unit_size.patch`) takes the model's SNDR down to 49.4 to 50.5 dB, an upper clipping bound one too high (`tests/faults/clip_bound.patch`) fails the logic bench, and a well tap of the starving PMOS devices drawn to `vdd` (`tests/faults/starve_well_tap.patch`) fails LVS of the drawn core. The trim at the 20 operating points, the stress runs, the crossed corners and the device ratings of the sampler are in `doc/datasheet.rst`.
+Every `convert` run shows a `dvalid` period of 20 clock cycles and codes of 0 and 1023 for inputs 0.1 V beyond full scale. The interrupted conversion of the `enable` bench gives no `dvalid` at any corner. In the `power` run the output register takes the last fine decision 606 ps before the fine comparator's latch is cleared. The logic bench made 551,111 checks. The `gain` bench integrates at up to 0.1 ns, where the other channel decks take up to 0.5 ns, because at 0.5 ns one pair's probed gain came out up to 0.8 % off a run held to 0.1 ns, a third of the trimmed row's window. The model meets the 59 dB SNDR stretch at every corner, with 59.60 dB at typical the lowest. The four planted faults are caught: a wrong net in the fine DAC (`tests/faults/fine_dac_msb_net.patch`) fails the test-mode row, a coarse DAC capacitor typed at the wrong size (`tests/faults/coarse_unit_size.patch`) takes the model's SNDR down to 49.4 to 50.5 dB, an upper clipping bound one too high (`tests/faults/clip_bound.patch`) fails the logic bench, and a well tap of the starving PMOS devices drawn to `vdd` (`tests/faults/starve_well_tap.patch`) fails LVS of the drawn core. The trim at the 20 operating points, the stress runs, the crossed corners and the device ratings of the sampler are in `doc/datasheet.rst`.
 
 ## Getting started
 
